@@ -1,0 +1,19 @@
+.subckt mixer VDDA VSSA RFP RFN LOP LON DIVP DIVN NB
+
+* loads
+xloadp VDDA DIVP VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ 540 ohm, I_tail R_L of 1.1 V holds the divided state to 2.6 GHz
+xloadn VDDA DIVN VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ matches xloadp
+
+* switching quad
+xq1 DIVP LOP SP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ 25 uA/um at balance, wider loads div and lo
+xq2 DIVN LON SP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xq1
+xq3 DIVN LOP SN VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xq1
+xq4 DIVP LON SN VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xq1
+
+* rf pair
+xrp SP RFP TAIL VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103  $ 12 uA/um, switched by the limited rf port
+xrn SN RFN TAIL VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103  $ matches xrp
+
+* tail
+xtail TAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37.7 as=37.7 pd=268 ps=268  $ 2.0 mA at 8 uA/um
+.ends mixer
