@@ -6,7 +6,7 @@ Orrmill powerdown: analog supply current with enable low and the input running
 .control
 set num_threads=1
 option klu
-tran 5p 200n 0 10p
+tran 5p 200n 0 20p
 write powerdown.raw
 .endc
 .end

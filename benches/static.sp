@@ -9,7 +9,7 @@ set num_threads=1
 option klu
 alterparam amp=1.2
 reset
-tran 2p 140n 0 6p
+tran 2p 132n 0 10p
 write static.raw
 .endc
 .end

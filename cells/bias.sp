@@ -41,7 +41,7 @@ xoff_p PG EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 .subckt bias VDDA VSSA EN NB_IN NB_MIX NB_FB NB_OUT VICM VRFCM VLOCM PRE PREB KICK BIAS_OK
 
 * reference device width per tail line, um; each carries 8 ua/um at tt, 27 c
-.param w_nb_in=8 w_nb_mix=8 w_nb_fb=5.2 w_nb_out=11.2
+.param w_nb_in=12 w_nb_mix=10 w_nb_fb=5.2 w_nb_out=11.2
 .param k_pd=9.5 k_nb=14.3 k_vin=5 k_ns=4
 
 * enable buffer
@@ -170,7 +170,7 @@ xkick6 VDDA VSSA KICKB KICK bias_inv wn=2 wp=4
 
 * flipped follower with a resistive level shift
 * the shift current times xshr follows t, as the headroom of xsense does
-.subckt bias_buffer VDDA VDDP VDDQ VSSA EN ENB KF VIN NS PD OUT
+.subckt bias_buffer VDDA VDDP VDDQ VSSA EN ENB KF VIN NS PD OUT wc=1 ws=20
 xsense XS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ four fingers like the replica unit, small gate for a fast vin
 xsensesw XS EN X VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ breaks the xsense leakage path in power-down
 xsinka X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua
@@ -191,6 +191,15 @@ xwake G KF sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ drops g by a quarter of the supp
 xoffx X EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 xoffg G EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 xoffo OUT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* sink against overshoot
+* a copy of xsense at its current density sees the same source-gate voltage, so it sets a small
+* quiescent sink and turns the sink hard on as soon as out rises above its value
+xcsense YS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w={wc} l=0.5 nf=1 ad={0.29*wc} as={0.29*wc} pd={2*wc+0.58} ps={2*wc+0.58} $ one unit, 2.5 ua at rest
+xcsensesw YS EN Y VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ breaks the path in power-down
+xcdiode Y Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input
+xcsink OUT Y VSSA VSSA sky130_fd_pr__nfet_01v8 w={ws} l=0.5 nf=2 ad={0.145*ws} as={0.29*ws} pd={ws+0.58} ps={ws+1.16} $ mirror ratio sets the pull-down
+xcoff Y ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 .ends bias_buffer
 
 

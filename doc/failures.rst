@@ -26,7 +26,7 @@ The whole circuit divided briefly after the kick at 150 mVpp and then stopped, w
 
 Cause: the loop sat at the edge of its divided state, where 4 fF on DIV was enough to lose it. The reference overshoot then pushed it out, and nothing restarts a loop that has stopped.
 
-Fix: the body-tied followers above. The reference buffers still overshoot and are listed in `signoff/pending`.
+Fix: the body-tied followers above, and a sink against overshoot in each reference buffer (next note).
 
 Bench time
 ----------
@@ -37,3 +37,10 @@ LO common mode never settled
 ----------------------------
 
 The wake measurement found no time at which the LO common mode stayed within 10 mV of its final value, because the running loop puts a ripple of several tens of mV on it at twice the output frequency. The common mode is now averaged over one output period before the band is applied.
+
+Reference overshoot after the precharge
+---------------------------------------
+
+VLOCM rose 140 mV above its value after the precharge and took until 45 ns after EN to settle within 2 mV. When the follower sinks turn on, their outputs fall by about 1.2 V and push the LO gates below ground through the coupling capacitors. The VLOCM buffer then drives its pass device fully on, and because it could sink only the 20 uA of its sense branch, the output overshot and recovered slowly.
+
+Fix: a copy of the sense device at its own current density feeds a mirror that sinks at the output. It draws little at rest and turns on hard as soon as the output rises above its value. VLOCM now settles in 23.7 ns at tt, which still misses the 20 ns of the specification.
