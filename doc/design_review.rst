@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and the faults they could show were fixed in the plan. A second review of the plan followed. This table keeps the faults, what was done about each and the test or run that covers it. Runs named here use the schematic with junction areas and estimated wire loads, configuration ``signoff/orrmill.toml``, on the tree of commit 0d75c23 with the bench step limits of the following commit.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and the faults they could show were fixed in the plan. A second review of the plan followed. This table keeps the faults, what was done about each and the test or run that covers it. Runs named here use the schematic with junction areas and estimated wire loads and configuration ``signoff/orrmill.toml``. The headroom, regeneration and power-down runs were made on the tree of commit 0d75c23 with the bench step limits of the following commit, before the reference buffers got their overshoot sink. The wake stages and CPU times come from the full CI run of commit 13c4230.
 
 Faults
 ------
@@ -34,7 +34,7 @@ Faults
      - serious
      - The references could not charge the coupling nodes at enable, and the wake overran 40 ns at ss_hot.
      - Buffered references, precharge, kick after BIAS_OK, serial budget of 35 ns.
-     - ``wake`` bench at every corner, which prints the stage times (table below). The references still overshoot after the precharge, listed under bias_startup.
+     - ``wake`` bench at every corner, which prints the stage times (table below). The references still move by up to 150 mV during the precharge, listed under bias_startup.
    * - DR-5
      - serious
      - Power-down pulled every mirror gate low and turned the pfet mirror fully on.
@@ -84,7 +84,7 @@ Faults
      - serious
      - The kick seeds nothing at one phase of the input, and EN has no fixed phase to the input.
      - The ``wake`` bench steps EN through eight phases of one input period and reports the largest settle time.
-     - At tt the eight phases settle in 13.0 to 15.3 ns, so no null was seen there.
+     - At tt the eight phases settle in 13.0 to 15.4 ns, so no null was seen there.
    * - R2-3
      - serious
      - MUTE and READY change on the same edge, so the first output pulse after READY may be short.
@@ -180,7 +180,7 @@ A gain above one is not enough for this loop. The third harmonic of the output r
 Wake stages
 -----------
 
-From the ``wake`` bench, worst of the eight enable phases, full run. The LO common mode settles last because the VLOCM buffer overshoots after the precharge.
+From the ``wake`` bench, worst of the eight enable phases, full CI run of commit 13c4230.
 
 .. list-table::
    :header-rows: 1
@@ -192,19 +192,31 @@ From the ``wake`` bench, worst of the eight enable phases, full run. The LO comm
      - Settled
      - LO common mode within 10 mV
    * - tt
-     - 8.5 ns
-     - 11.9 ns
-     - 13.7 ns
-     - 15.3 ns
-     - 39.5 ns
+     - 8.6 ns
+     - 12.0 ns
+     - 14.1 ns
+     - 15.4 ns
+     - 20.8 ns
+   * - ss_cold
+     - 20.7 ns
+     - 26.1 ns
+     - none
+     - none
+     - 40.6 ns
+   * - ss_hot
+     - 11.3 ns
+     - 15.6 ns
+     - none
+     - none
+     - 27.8 ns
    * - ff_hot
-     - 4.4 ns
+     - 4.5 ns
      - 7.1 ns
-     - 26.5 ns
-     - 26.7 ns
-     - 26.0 ns
+     - 12.6 ns
+     - 13.5 ns
+     - 11.9 ns
 
-At ss_cold and ss_hot the core does not divide, so no lock or settle time is measured.
+At ss_cold and ss_hot the core does not divide, so no lock or settle time is measured. Before the reference buffers got their overshoot sink, the LO common mode took 39.5 ns at tt.
 
 Power-down
 ----------
@@ -214,7 +226,7 @@ Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerd
 CPU time
 --------
 
-Wall time of each ngspice run in the full run, with eight runs side by side on eight cores: function 39 s on average (45 s at most), divide 36 s (50 s), swing 34 s a transient, wake 37 s a transient, static 75 s (93 s), power-down 71 s, start-up 25 s, stability under 1 s. The whole run took 103 core-minutes and 14.4 minutes on eight cores. The static and power-down benches overran 45 s a transient, so their step limits were raised to 10 ps and 20 ps, which brings them to 32 s and 27 s at tt with three runs side by side.
+Wall time of each ngspice run in the full CI run of commit 13c4230, with eight runs side by side on eight cores: function 42 s on average (48 s at most), divide 41 s (49 s), swing 37 s a transient, wake 44 s a transient, static 48 s (57 s), power-down 52 s, start-up 25 s, stability under 1 s. The whole run took 99 core-minutes and 880 s. The function bench first took 59 s with a 4 ps step. KLU and a 6 ps step brought it to about 30 s with the ratio unchanged to 1e-5. In the first full run static (140 ns record) took up to 93 s and power-down 71 s, so static got a 10 ps step and a 132 ns record, and power-down a 20 ps step. A function transient alone takes about 30 s, but under full load several benches still pass 45 s a transient, so the 45 s aim is not met yet. The plan to get there is shorter records for divide and wake once the lock time is known at every corner.
 
 Measurement tests
 -----------------

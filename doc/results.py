@@ -61,12 +61,18 @@ def worst(row, values):
     return max(values, key=lambda pair: (distance(pair[1]), pair[0]))
 
 
-def table():
+def table(commit=None):
     report = json.loads((RUN / "report.json").read_text())
     statuses = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
     rows = tomllib.loads(LIMITS.read_text())["spec"]
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    if commit is None:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+        # the table itself lives in README.md, so only other changes make the tree differ from the commit
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!README.md"],
+                                 cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        if changed:
+            commit += " with uncommitted changes"
 
     lines = [
         f"Configuration `signoff/orrmill.toml`, commit {commit}, verdict {report['verdict']}, schematic netlists. "
@@ -98,12 +104,14 @@ def table():
 
 
 def main():
+    # an optional argument names the commit the run was made at, when the generator has changed since
+    commit = sys.argv[1] if len(sys.argv) > 1 else None
     text = README.read_text()
     if BEGIN not in text or END not in text:
         sys.exit("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(f"{head}{BEGIN}\n{table()}\n{END}{tail}")
+    README.write_text(f"{head}{BEGIN}\n{table(commit)}\n{END}{tail}")
 
 
 if __name__ == "__main__":
