@@ -1,7 +1,7 @@
 .subckt feedback VDDA VSSA DIVP DIVN LOP LON VLOCM NB PRE PREB
 
 * followers
-xfp VDDA DIVP FOLP FOLP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ lvt on its own p-well, body to source: gain 0.95, sink saturated at the div trough
+xfp VDDA DIVP FOLP FOLP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ lvt on its own p-well, body to source: gain 0.89 instead of 0.84
 xfn VDDA DIVN FOLN FOLN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xfp
 xsp FOLP NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.9 as=10.9 pd=76.7 ps=76.7  $ 0.5 mA sink
 xsn FOLN NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.9 as=10.9 pd=76.7 ps=76.7  $ 0.5 mA sink
@@ -9,11 +9,11 @@ xsn FOLN NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.9 as=10.9 
 * coupling to the lo gates
 xccp FOLP LOP sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, about four times the quad gates
 xccn FOLN LON sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ matches xccp
-xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ 2.4 kohm, corner near 100 MHz
+xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ 2.9 kohm, corner near 90 MHz
 xrln LON VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ matches xrlp
 
 * precharge across r_lo
-xpnp LOP PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ with xppp, 300 ohm on
+xpnp LOP PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmission gate with xppp
 xppp LOP PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2  $ the nfet is weak at 1.35 V
 xpnn LON PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xpnp
 xppn LON PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2  $ matches xppp

@@ -5,7 +5,7 @@ xloadp VDDA DIVP VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ 540 ohm, I_tail 
 xloadn VDDA DIVN VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ matches xloadp
 
 * switching quad
-xq1 DIVP LOP SP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ 25 uA/um at balance, wider loads div and lo
+xq1 DIVP LOP SP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ 25 uA/um with the rf pair switched, wider loads div and lo
 xq2 DIVN LON SP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xq1
 xq3 DIVN LOP SN VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xq1
 xq4 DIVP LON SN VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xq1

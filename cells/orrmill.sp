@@ -4,7 +4,7 @@ xinput VDDA VSSA INP INN RFP RFN VICM VRFCM NB_IN PRE PREB input_buffer
 xcore VDDA VSSA RFP RFN DIVP DIVN VLOCM NB_MIX NB_FB PRE PREB KICK divider_core
 xoutput VDDA VSSA DIVP DIVN OUTP OUTN MUTE NB_OUT output_buffer
 
-* wire loads, estimated from the floorplan
+* wire loads, first estimates
 cwrfp RFP VSSA 15f
 cwrfn RFN VSSA 15f
 cwdivp DIVP VSSA 8f

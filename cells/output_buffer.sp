@@ -1,7 +1,7 @@
 .subckt output_buffer VDDA VSSA DIVP DIVN OUTP OUTN MUTE NB
 
 * pre-stage, light on div
-xprloadp VDDA PREN VSSA sky130_fd_pr__res_high_po w=0.69 l=2.5  $ 1.3 kohm, gain near 2
+xprloadp VDDA PREN VSSA sky130_fd_pr__res_high_po w=0.69 l=2.5  $ 1.7 kohm
 xprloadn VDDA PREP VSSA sky130_fd_pr__res_high_po w=0.69 l=2.5  $ matches xprloadp
 xprp PREN DIVP PRETAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2  $ under 15 fF on div
 xprn PREP DIVN PRETAIL VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2  $ matches xprp
@@ -12,7 +12,7 @@ xmip MUTEB MUTE VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xmin MUTEB MUTE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives two switch gates
 
 * cml stage
-xloadp VDDA OUTP VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ 470 ohm, 0.85 V swing
+xloadp VDDA OUTP VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ 540 ohm, about 0.95 V a side
 xloadn VDDA OUTN VSSA sky130_fd_pr__res_high_po w=2.85 l=3.5  $ matches xloadp
 xop OUTN PREP SW VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ switched by the pre-stage
 xon OUTP PREN SW VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ matches xop

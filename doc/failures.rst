@@ -10,7 +10,7 @@ With a single-stage input buffer the loop divided at 2.4 GHz but not at 2.6 GHz 
 
 Cause: with RC loads the output third harmonic is only about 2 times below the fundamental on DIV. Mixed with the input it returns to the output frequency as a second, linear path (output to 3 f_out and back), measured at a gain of about 2 with a lag near 90 degrees. That path is as strong as the regenerative one, so the small-signal state is stable and the loop needs a large start. The buffer also left the RF pair only partly switched at 150 mVpp (plus and minus 120 mV at the RF gates), which weakens the regeneration further.
 
-Fix: a two-stage limiting input buffer that switches the RF pair fully from 150 mVpp up (about 620 mVpp differential at the RF gates at 150 mVpp), and source followers whose body is tied to their source (own p-well), which raises their gain from about 0.8 to 0.95. The loop then divides from 1.4 to 2.6 GHz at 400 mVpp and at 150, 400 and 1200 mVpp at 2.4 GHz.
+Fix: a two-stage limiting input buffer that switches the RF pair fully from 150 mVpp up (about 620 mVpp differential at the RF gates at 150 mVpp), and source followers whose body is tied to their source (own p-well), which raises their gain at 1.2 GHz from 0.84 to 0.89 with the coupling load (AC run at tt). The loop then divides from 1.4 to 2.6 GHz at 400 mVpp and at 150, 400 and 1200 mVpp at 2.4 GHz.
 
 Stack collapse with 830 ohm loads
 ---------------------------------
