@@ -170,7 +170,7 @@ xkick6 VDDA VSSA KICKB KICK bias_inv wn=2 wp=4
 
 * flipped follower with a resistive level shift
 * the shift current times xshr follows t, as the headroom of xsense does
-.subckt bias_buffer VDDA VDDP VDDQ VSSA EN ENB KF VIN NS PD OUT wc=1 ws=20
+.subckt bias_buffer VDDA VDDP VDDQ VSSA EN ENB KF VIN NS PD OUT
 xsense XS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ four fingers like the replica unit, small gate for a fast vin
 xsensesw XS EN X VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ breaks the xsense leakage path in power-down
 xsinka X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua
@@ -195,10 +195,10 @@ xoffo OUT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * sink against overshoot
 * a copy of xsense at its current density sees the same source-gate voltage, so it sets a small
 * quiescent sink and turns the sink hard on as soon as out rises above its value
-xcsense YS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w={wc} l=0.5 nf=1 ad={0.29*wc} as={0.29*wc} pd={2*wc+0.58} ps={2*wc+0.58} $ one unit, 2.5 ua at rest
+xcsense YS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 2.5 ua at rest
 xcsensesw YS EN Y VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ breaks the path in power-down
 xcdiode Y Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input
-xcsink OUT Y VSSA VSSA sky130_fd_pr__nfet_01v8 w={ws} l=0.5 nf=2 ad={0.145*ws} as={0.29*ws} pd={ws+0.58} ps={ws+1.16} $ mirror ratio sets the pull-down
+xcsink OUT Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16 $ ratio 20, 50 ua at rest; 40 was slower
 xcoff Y ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 .ends bias_buffer
 
