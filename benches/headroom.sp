@@ -2,6 +2,7 @@ Orrmill headroom: drain-source voltage above saturation of the core's stack over
 .include $ROOT/benches/fixture.sp
 .include $ROOT/cells/orrmill.sp
 .save v(inp) v(inn) v(xdut.divp) v(xdut.divn)
+.save v(xdut.xcore.lop) v(xdut.xcore.lon)
 .save @m.xdut.xcore.xmixer.xtail.msky130_fd_pr__nfet_01v8[vds]
 .save @m.xdut.xcore.xmixer.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xcore.xmixer.xrp.msky130_fd_pr__nfet_01v8[vds]

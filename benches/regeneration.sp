@@ -41,7 +41,7 @@ cwretn RETN 0 8f
 cwrfp RFP 0 15f
 cwrfn RFN 0 15f
 
-.save v(inp) v(inn) v(lop) v(lon) v(retp) v(retn)
+.save v(inp) v(inn) v(rfp) v(rfn) v(lop) v(lon) v(divp) v(divn) v(retp) v(retn)
 .control
 set num_threads=1
 option klu

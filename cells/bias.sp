@@ -3,7 +3,7 @@
 * the loop is closed by the parent, which joins LOOP_OUT to LOOP_IN
 
 * nfet pair
-xm1 LOOP_OUT LOOP_OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, 3.3 ua/um, weak to moderate inversion
+xm1 LOOP_OUT LOOP_OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, 3.4 ua/um, weak to moderate inversion
 xm2a PG LOOP_IN SRC VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, k = 8
 xm2b PG LOOP_IN SRC VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, k = 8
 xm2c PG LOOP_IN SRC VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit, k = 8
@@ -15,7 +15,7 @@ xm2h PG LOOP_IN SRC VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45
 xrs SRC VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=10.9 $ trimmed for 8 ua/um in the tails at tt
 
 * pfet mirror
-xm3 PG PG VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 6.6 ua/um, small gate keeps pg fast
+xm3 PG PG VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 6.3 ua/um, small gate keeps pg fast
 xm4 LOOP_OUT PG VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ matches xm3
 
 * start-up
@@ -25,7 +25,7 @@ xsu_off SU ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0
 xsu_kick PG SU VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ limited pull on pg against overshoot
 
 * pfet distribution line
-xpd_na PD LOOP_OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xm1, two units give about 33 ua
+xpd_na PD LOOP_OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xm1, two units give 38 ua
 xpd_nb PD LOOP_OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xm1
 
 * wake kicks
@@ -38,11 +38,44 @@ xoff_p PG EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 .ends bias_core
 
 
+* replica levels for the reference buffers, and their sink line
+.subckt bias_replica VDDA VDDP VSSA ENI ENB PD NS CMG LOG
+* sink line for the reference buffers
+xns_p NS PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 12 ua
+xns_na NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 3 ua
+xns_nb NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
+xns_nc NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
+xns_nd NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
+xns_off NS ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+
+* replica for vicm and vrfcm
+xcm_src CMT PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 19 ua, string and shift
+xcm_dio CMT CMT CMS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 ua/um like the input pair
+xcm_r CMS CMB VSSA sky130_fd_pr__res_high_po w=0.69 l=31 $ 0.25 v at 16 ua
+xcm_sw CMB ENI VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 3 mv drop
+xcm_shift CMG CMG CMT VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense device, keeps the string current clean
+xcm_sink CMG NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.8 ua
+xcm_offt CMT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xcm_offg CMG ENI VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+
+* replica for vlocm
+xlo_src LOT PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ 19 ua, wider for its lower headroom
+xlo_r2 LOT LOD VSSA sky130_fd_pr__res_high_po w=0.69 l=43.9 $ 0.33 v at 16 ua
+xlo_dio LOD LOD LOS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 ua/um like the input pair
+xlo_r1 LOS LOB VSSA sky130_fd_pr__res_high_po w=0.69 l=31 $ 0.25 v at 16 ua
+xlo_sw LOB ENI VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 3 mv drop
+xlo_shift LOG LOG LOT VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense device, keeps the string current clean
+xlo_sink LOG NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.8 ua
+xlo_offt LOT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+xlo_offg LOG ENI VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+.ends bias_replica
+
+
 .subckt bias VDDA VSSA EN NB_IN NB_MIX NB_FB NB_OUT VICM VRFCM VLOCM PRE PREB KICK BIAS_OK
 
 * reference device width per tail line, um; each carries 8 ua/um at tt, 27 c
 .param w_nb_in=12 w_nb_mix=10 w_nb_fb=5.2 w_nb_out=11.2
-.param k_pd=9.5 k_nb=14.3 k_vin=5 k_ns=4
+.param k_pd=9.5 k_nb=14.3
 
 * enable buffer
 xen_n ENB EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage
@@ -65,27 +98,19 @@ xwake_in KP NB_IN sky130_fd_pr__cap_mim_m3_1 w={k_nb*sqrt(w_nb_in/8)} l={k_nb*sq
 xwake_mix KP NB_MIX sky130_fd_pr__cap_mim_m3_1 w={k_nb*sqrt(w_nb_mix/8)} l={k_nb*sqrt(w_nb_mix/8)} $ scales with the tail load
 xwake_fb KP NB_FB sky130_fd_pr__cap_mim_m3_1 w={k_nb*sqrt(w_nb_fb/8)} l={k_nb*sqrt(w_nb_fb/8)} $ scales with the tail load
 xwake_out KP NB_OUT sky130_fd_pr__cap_mim_m3_1 w={k_nb*sqrt(w_nb_out/8)} l={k_nb*sqrt(w_nb_out/8)} $ scales with the tail load
-xwake_cm CMG KF sky130_fd_pr__cap_mim_m3_1 w={k_vin} l={k_vin} $ lands the sense gate near its operating point
-xwake_lo LOG KF sky130_fd_pr__cap_mim_m3_1 w={k_vin*0.43} l={k_vin*0.43} $ smaller, log sits higher than cmg
-xwake_ns KP NS sky130_fd_pr__cap_mim_m3_1 w={k_ns} l={k_ns} $ lands ns near its operating point
+xwake_cm CMG KF sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ lands the sense gate near its operating point
+xwake_lo LOG KF sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15 $ smaller, log sits higher than cmg
+xwake_ns KP NS sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ lands ns near its operating point
 
 * switched supply rails
 * the lvt sources and the short pass devices leak too much at ff and 105 c even with their gates at
 * vdda, so they sit on rails that are cut in power-down
-xhdr VDDP KN VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=14.5 pd=122.9 ps=122.9 $ long for low leakage
-xhdrq VDDQ KN VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=43.5 pd=366.9 ps=366.9 $ wide for the 0.5 ma pass current, stacks their leakage
+xhdr VDDP KN VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=0.25 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ long for low leakage
+xhdrq VDDQ KN VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=0.18 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ wide for the 0.5 ma pass current, stacks their leakage
 
 * pfet distribution line
 xpd_p PD PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 ua/um, all pfet sources share it
 xpd_off PD ENI VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-
-* sink line for the reference buffers
-xns_p NS PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 10 ua
-xns_na NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua
-xns_nb NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xns_nc NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xns_nd NS NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xns_off NS ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 
 * tail lines
 xin_p NB_IN PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w={2*w_nb_in} l=0.5 nf=1 ad={0.58*w_nb_in} as={0.58*w_nb_in} pd={4*w_nb_in+0.58} ps={4*w_nb_in+0.58} $ twice the line width at 4 ua/um
@@ -101,35 +126,17 @@ xout_p NB_OUT PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w={2*w_nb_out} l=0.5 nf=1
 xout_n NB_OUT NB_OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w={w_nb_out} l=0.5 nf=1 ad={0.29*w_nb_out} as={0.29*w_nb_out} pd={2*w_nb_out+0.58} ps={2*w_nb_out+0.58} $ line reference, 8 ua/um
 xout_off NB_OUT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
-* replica for vicm and vrfcm
-xcm_src CMT PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ 18.5 ua, string and shift
-xcm_dio CMT CMT CMS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 ua/um like the input pair
-xcm_r CMS CMB VSSA sky130_fd_pr__res_high_po w=0.69 l=31 $ 0.25 v at 16 ua
-xcm_sw CMB ENI VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 3 mv drop
-xcm_shift CMG CMG CMT VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense device, keeps the string current clean
-xcm_sink CMG NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua
-xcm_offt CMT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-xcm_offg CMG ENI VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-
-* replica for vlocm
-xlo_src LOT PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38 $ 18.5 ua, wider for its lower headroom
-xlo_r2 LOT LOD VSSA sky130_fd_pr__res_high_po w=0.69 l=43.9 $ 0.35 v at 16 ua
-xlo_dio LOD LOD LOS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 ua/um like the input pair
-xlo_r1 LOS LOB VSSA sky130_fd_pr__res_high_po w=0.69 l=31 $ 0.25 v at 16 ua
-xlo_sw LOB ENI VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series switch, 3 mv drop
-xlo_shift LOG LOG LOT VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the sense device, keeps the string current clean
-xlo_sink LOG NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua
-xlo_offt LOT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-xlo_offg LOG ENI VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
+* replica levels and sink line
+xrep VDDA VDDP VSSA ENI ENB PD NS CMG LOG bias_replica
 
 * reference buffers
-xic VDDA VDDP VDDQ VSSA ENI ENB KF CMG NS PD VICM bias_buffer
-xrf VDDA VDDP VDDQ VSSA ENI ENB KF CMG NS PD VRFCM bias_buffer
-xlo VDDA VDDP VDDQ VSSA ENI ENB KF LOG NS PD VLOCM bias_buffer
+xic VDDA VDDP VDDQ VSSA ENI ENB KF CMG NS PD VICM reference_buffer
+xrf VDDA VDDP VDDQ VSSA ENI ENB KF CMG NS PD VRFCM reference_buffer
+xlo VDDA VDDP VDDQ VSSA ENI ENB KF LOG NS PD VLOCM reference_buffer
 
 * vlocm ready, within about 45 mv of its replica
-xrdy_p RDY LOG VLOCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ four replica fingers, 10 ua when settled
-xrdy_n RDY NS RDYS VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua threshold
+xrdy_p RDY LOG VLOCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ four replica fingers, 10 ua when settled
+xrdy_n RDY NS RDYS VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 3 ua threshold
 xrdy_sw RDYS OK2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cuts the current once ready
 xrdy_off RDY ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
 xrdy1 VDDA VSSA RDY RDYN bias_inv wn=0.42 wp=0.84
@@ -166,52 +173,3 @@ xkick4 VDDA VSSA D2 D2B bias_inv wn=0.42 wp=0.84
 xkick5 VDDA VSSA D1D D2B KICKB bias_nand wn=2 wp=4
 xkick6 VDDA VSSA KICKB KICK bias_inv wn=2 wp=4
 .ends bias
-
-
-* flipped follower with a resistive level shift
-* the shift current times xshr follows t, as the headroom of xsense does
-.subckt bias_buffer VDDA VDDP VDDQ VSSA EN ENB KF VIN NS PD OUT
-xsense XS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ four fingers like the replica unit, small gate for a fast vin
-xsensesw XS EN X VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ breaks the xsense leakage path in power-down
-xsinka X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, 2.5 ua
-xsinkb X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xsinkc X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xsinkd X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xsinke X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit, with xsinkf to xsinkh returns the shift current
-xsinkf X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xsinkg X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xsinkh X NS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ unit
-xclamp X X CLS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off at rest, lets xsense pull out down after an overshoot
-xclampsw CLS EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the clamp in power-down
-xshbias G PD VDDP VDDA sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ 10 ua
-xshr G X VSSA sky130_fd_pr__res_high_po w=0.35 l=54 $ 0.55 v at 10 ua
-xshc G X sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 ff, carries fast edges across the shift
-xpass OUT G VDDQ VDDA sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=73.5 ps=73.5 $ sources 0.5 ma at 1.62 v with g held up by the shift
-xwake G KF sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ drops g by a quarter of the supply on wake
-xoffx X EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-xoffg G EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-xoffo OUT ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-
-* sink against overshoot
-* a copy of xsense at its current density sees the same source-gate voltage, so it sets a small
-* quiescent sink and turns the sink hard on as soon as out rises above its value
-xcsense YS VIN OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 2.5 ua at rest
-xcsensesw YS EN Y VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ breaks the path in power-down
-xcdiode Y Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input
-xcsink OUT Y VSSA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=21.16 $ ratio 20, 50 ua at rest; 40 was slower
-xcoff Y ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch
-.ends bias_buffer
-
-
-* logic gates
-.subckt bias_inv VDDA VSSA A Y wn=0.42 wp=0.84
-xn Y A VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum length
-xp Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.18 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ 0.18 keeps the off leakage low at 105 c
-.ends bias_inv
-
-.subckt bias_nand VDDA VSSA A B Y wn=0.84 wp=0.84
-xna Y A MID VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ stacked pair
-xnb MID B VSSA VSSA sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ stacked pair
-xpa Y A VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.18 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pull-up
-xpb Y B VDDA VDDA sky130_fd_pr__pfet_01v8 w={wp} l=0.18 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ parallel pull-up
-.ends bias_nand

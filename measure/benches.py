@@ -5,27 +5,38 @@ from pathlib import Path
 
 import numpy as np
 
+from .margin import buffer_stability
 from .raw import RawError, read_raw
 from .waveform import (
+    HYSTERESIS_FLOOR,
+    HYSTERESIS_FRACTION,
     SETTLED_FRACTION,
     MeasureError,
     band_entry,
+    crossings_and_crests,
     divide_ratio,
+    falling_through,
+    first_cycle,
     is_divided,
     last_cycles,
     lock_time,
     mean_period,
     moving_mean,
+    muted_window,
     output_swing,
     residual,
     rising_edges,
     rising_through,
     settle_time,
+    settled_half_swing,
     spread_db,
     time_mean,
+    tone_phase,
     tone_ratio,
     wake_cycles,
     window,
+    worst_ratio,
+    wrapped_degrees,
 )
 
 SWING_LEVELS = (150, 400, 1200)
@@ -156,28 +167,36 @@ def static(directory, report):
 
 
 def wake(directory, report):
-    files = sorted(Path(directory).glob("wake_*.raw"), key=lambda path: path.name)
-    phases = []
+    phases = {}
     with report.attempt("wake_*.raw"):
+        files = sorted(Path(directory).glob("wake_*.raw"))
         if not files:
             raise RawError("no wake_*.raw file in the run folder")
+
+        # the phase is named by the file, so a file that fails leaves the others' labels alone
+        labelled = []
         for path in files:
+            label = path.stem[len("wake_"):]
             with report.attempt(path.name):
-                phases.append(wake_phase(path, report))
+                if not label.isdigit():
+                    raise RawError(f"{path.name}: no phase number in the file name")
+                labelled.append((int(label), path))
+        for label, path in sorted(labelled):
+            with report.attempt(path.name):
+                phases[label] = wake_phase(path, report)
 
     # worst phase of enable against the input
-    complete = len(phases) == len(files) and phases
     for name in ("bias_ready_ns", "locm_ns", "kick_ns", "lock_ns", "settle_ns"):
-        values = [figures[name] for figures in phases if name in figures]
+        values = [figures[name] for figures in phases.values() if name in figures]
         if not values:
             continue
         with report.attempt(name):
-            if not complete or len(values) != len(files):
+            if len(values) != len(files):
                 raise MeasureError(f"measured at {len(values)} of {len(files)} enable phases")
             report.add(name, max(values))
-    for index, figures in enumerate(phases):
+    for label, figures in phases.items():
         if "settle_ns" in figures:
-            report.add(f"settle_phase{index}_ns", figures["settle_ns"])
+            report.add(f"settle_phase{label}_ns", figures["settle_ns"])
 
 
 def wake_phase(path, report):
@@ -223,14 +242,101 @@ def wake_phase(path, report):
     return figures
 
 
+def mute(directory, report):
+    with report.attempt("mute.raw"):
+        plot = transient(directory, "mute.raw")
+        time = plot["time"]
+        output = differential(plot, "v(outp)", "v(outn)")
+        input_signal = differential(plot, "v(inp)", "v(inn)")
+        enable = enable_time(time, plot)
+        held = plot["v(mute)"]
+        release = falling_through(time, held, held[0] / 2, enable, "mute")
+
+        # The output starts to follow before mute is half way down, so the hold ends where
+        # mute last leaves 90% of its level. Enable kicks the mute line briefly as well.
+        with report.attempt("muted_swing_mv"):
+            bias_ok = plot["v(bias_ok)"]
+            ready = rising_through(time, bias_ok, bias_ok[-1] / 2, enable, "bias_ok")
+            leaving = falling_through(time, held, 0.9 * held[0], enable, "mute", before=release)
+            swing, level = muted_window(time, output, ready, leaving)
+            report.add("muted_level_mv", 1e3 * level)
+
+            # outp must stay high by more than the edge hysteresis of the running output
+            threshold = max(HYSTERESIS_FRACTION * settled_half_swing(time, output), HYSTERESIS_FLOOR)
+            if level <= threshold:
+                raise MeasureError(
+                    f"output falls to {1e3 * level:.3g} mV while muted: outp is not held high"
+                )
+            report.add("muted_swing_mv", 1e3 * swing)
+
+        with report.attempt("first_cycle_ratio"):
+            ratio, swing, settled = first_cycle(time, output, input_signal, release)
+            report.add("first_cycle_ratio", ratio)
+            report.add("first_cycle_swing_mv", 1e3 * swing)
+            report.add("first_cycle_error_db", 20 * np.log10(swing / settled))
+
+
+def flipflop(directory, report):
+    with report.attempt("flipflop.raw"):
+        plot = transient(directory, "flipflop.raw")
+        time = plot["time"]
+        input_signal = differential(plot, "v(inp)", "v(inn)")
+        middle = plot["v(vccd)"] / 2
+
+        # each q toggles once an output cycle, so its period is four input periods
+        ratios = {}
+        for side in ("p", "n"):
+            with report.attempt(f"ratio_{side}"):
+                ratios[side] = divide_ratio(time, plot[f"v(q{side})"] - middle, input_signal, 4)
+                report.add(f"ratio_{side}", ratios[side])
+
+        with report.attempt("ratio"):
+            if len(ratios) != 2:
+                raise MeasureError("no ratio from both flip-flops")
+            report.add("ratio", worst_ratio(ratios.values(), 4))
+
+
 def regeneration(directory, report):
-    with report.attempt("gain"):
+    with report.attempt("regeneration.raw"):
         plot = transient(directory, "regeneration.raw")
         time = plot["time"]
         input_period = mean_period(rising_edges(time, differential(plot, "v(inp)", "v(inn)")))
+        output_period = 2 * input_period
         test = differential(plot, "v(lop)", "v(lon)")
         returned = differential(plot, "v(retp)", "v(retn)")
-        report.add("gain", tone_ratio(time, returned, test, 2 * input_period))
+
+        with report.attempt("gain"):
+            report.add("gain", tone_ratio(time, returned, test, output_period))
+
+        # lag from div to the returned lo, at f_out and at its third harmonic
+        with report.attempt("lag_fout_deg"):
+            divided = differential(plot, "v(divp)", "v(divn)")
+            lag = (
+                tone_phase(time, divided, output_period, what="div")
+                - tone_phase(time, returned, output_period, what="returned lo")
+            )
+            report.add("lag_fout_deg", wrapped_degrees(lag))
+
+        with report.attempt("lag_3fout_deg"):
+            divided = differential(plot, "v(divp)", "v(divn)")
+            lag = (
+                tone_phase(time, divided, output_period / 3, 30, "div")
+                - tone_phase(time, returned, output_period / 3, 30, "returned lo")
+            )
+            report.add("lag_3fout_deg", wrapped_degrees(lag))
+
+        # The mixer's output at f_out has the phase alpha - theta - psi, with alpha the rf
+        # gates' phase at 2 f_out and theta the lo tone's. The rf is taken at the mixer's
+        # gates, because the input buffer's own phase would otherwise enter psi.
+        with report.attempt("mixer_lag_deg"):
+            rf = differential(plot, "v(rfp)", "v(rfn)")
+            divided = differential(plot, "v(divp)", "v(divn)")
+            alpha = tone_phase(time, rf, input_period, 20, "rf gates")
+            theta = tone_phase(time, test, output_period, what="lo test tone")
+            product = tone_phase(time, divided, output_period, what="div")
+            lag = wrapped_degrees(alpha - theta - product)
+            report.add("mixer_lag_deg", lag)
+            report.add("mixer_delay_ps", 1e12 * lag / 360 * output_period)
 
 
 HEADROOM_GROUPS = {
@@ -241,6 +347,11 @@ HEADROOM_GROUPS = {
 }
 
 
+def device_margin(plot, device):
+    name = f"@m.xdut.{device}.msky130_fd_pr__nfet_01v8"
+    return plot[f"v({name}[vds])"] - plot[f"v({name}[vdsat])"]
+
+
 def headroom(directory, report):
     with report.attempt("headroom.raw"):
         plot = transient(directory, "headroom.raw")
@@ -249,12 +360,21 @@ def headroom(directory, report):
         start = time[-1] - 4 * input_period
         for group, devices in HEADROOM_GROUPS.items():
             with report.attempt(f"headroom_{group}_mv"):
-                margins = []
-                for device in devices:
-                    name = f"@m.xdut.{device}.msky130_fd_pr__nfet_01v8"
-                    margin = plot[f"v({name}[vds])"] - plot[f"v({name}[vdsat])"]
-                    margins.append(window(time, margin, start, time[-1])[1].min())
+                margins = [
+                    window(time, device_margin(plot, device), start, time[-1])[1].min()
+                    for device in devices
+                ]
                 report.add(f"headroom_{group}_mv", 1e3 * min(margins))
+
+        # quad at the lo zero crossings, where all four conduct, and at the lo crests
+        with report.attempt("headroom_quad_crossing_mv"):
+            local = differential(plot, "v(xdut.xcore.lop)", "v(xdut.xcore.lon)")
+            crossings, crests = crossings_and_crests(time, local, start, time[-1])
+            quad = [device_margin(plot, device) for device in HEADROOM_GROUPS["quad"]]
+            at_crossings = min(np.interp(crossings, time, margin).min() for margin in quad)
+            at_crests = min(np.interp(crests, time, margin).min() for margin in quad)
+            report.add("headroom_quad_crossing_mv", 1e3 * at_crossings)
+            report.add("headroom_quad_crest_mv", 1e3 * at_crests)
 
 
 def powerdown(directory, report):
@@ -323,9 +443,12 @@ BENCHES = {
     "swing": swing,
     "static": static,
     "wake": wake,
+    "mute": mute,
+    "flipflop": flipflop,
     "powerdown": powerdown,
     "headroom": headroom,
     "regeneration": regeneration,
     "startup": startup,
     "stability": stability,
+    "buffer_stability": buffer_stability,
 }

@@ -83,8 +83,8 @@ def mean_period(edge_times):
     return float((edge_times[-1] - edge_times[0]) / (len(edge_times) - 1))
 
 
-def is_divided(cycle_ratios):
-    return np.abs(np.asarray(cycle_ratios) / 2 - 1) <= DIVIDED_TOLERANCE
+def is_divided(cycle_ratios, target=2):
+    return np.abs(np.asarray(cycle_ratios) / target - 1) <= DIVIDED_TOLERANCE
 
 
 def require_cycles(output_edges):
@@ -101,9 +101,9 @@ def last_cycles(output_edges):
 
 # worst-case picks
 
-def worst_ratio(ratios):
-    # ties between 2 - d and 2 + d go to the larger value, so the pick is order-free
-    return max(ratios, key=lambda ratio: (abs(ratio - 2), ratio))
+def worst_ratio(ratios, target=2):
+    # ties between target - d and target + d go to the larger value, so the pick is order-free
+    return max(ratios, key=lambda ratio: (abs(ratio - target), ratio))
 
 
 def spread_db(swings):
@@ -115,7 +115,7 @@ def spread_db(swings):
 
 # divider figures
 
-def divide_ratio(time, output, input_signal):
+def divide_ratio(time, output, input_signal, target=2):
     cycle_edges = last_cycles(rising_edges(time, output))
     input_edges = rising_edges(time, input_signal)
     span = input_edges[(input_edges >= cycle_edges[0]) & (input_edges <= cycle_edges[-1])]
@@ -130,9 +130,9 @@ def divide_ratio(time, output, input_signal):
         )
 
     cycle_ratios = np.diff(cycle_edges) / input_period
-    if np.all(is_divided(cycle_ratios)):
+    if np.all(is_divided(cycle_ratios, target)):
         return float(mean_ratio)
-    return float(worst_ratio(cycle_ratios))
+    return float(worst_ratio(cycle_ratios, target))
 
 
 def cycle_swings(time, output, cycle_edges):
@@ -188,12 +188,27 @@ def longest_divided_run(cycle_ratios):
 
 # wake
 
+def _upward_crossings(time, signal, after):
+    first = 0 if after is None else int(np.searchsorted(time, after))
+    return np.flatnonzero((signal[first:-1] < 0) & (signal[first + 1:] >= 0)) + first
+
+
 def rising_through(time, values, level, after=None, what="signal"):
     signal = values - level
-    first = 0 if after is None else int(np.searchsorted(time, after))
-    crossings = np.flatnonzero((signal[first:-1] < 0) & (signal[first + 1:] >= 0)) + first
+    crossings = _upward_crossings(time, signal, after)
     if level < MINIMUM_STEP / 2 or not len(crossings):
         raise MeasureError(f"{what} never rises through {level:.3g} V")
+    return float(_interpolate_zero(time, signal, crossings[0]))
+
+
+def falling_through(time, values, level, after=None, what="signal", before=None):
+    # with before set, the last crossing ahead of it is taken instead of the first
+    signal = level - values
+    crossings = _upward_crossings(time, signal, after)
+    if before is not None:
+        crossings = crossings[time[crossings] < before][::-1]
+    if level < MINIMUM_STEP / 2 or not len(crossings):
+        raise MeasureError(f"{what} never falls through {level:.3g} V")
     return float(_interpolate_zero(time, signal, crossings[0]))
 
 
@@ -263,3 +278,68 @@ def tone_ratio(time, output, test, period):
     if reference < MINIMUM_STEP / 10:
         raise MeasureError(f"test tone of {1e3 * reference:.3g} mV is too small")
     return float(abs(tone(time, output, period)) / reference)
+
+
+def tone_phase(time, values, period, cycles=10, what="signal"):
+    phasor = tone(time, values, period, cycles)
+    if abs(phasor) < MINIMUM_STEP / 10:
+        raise MeasureError(
+            f"{what} has {1e3 * abs(phasor):.3g} mV at {1e-9 / period:.3g} GHz, too small for a phase"
+        )
+    return float(np.degrees(np.angle(phasor)))
+
+
+def wrapped_degrees(angle):
+    return float(np.mod(angle, 360.0))
+
+
+# mute
+
+def muted_window(time, output, start, end):
+    if end <= start:
+        raise MeasureError(
+            f"mute is released at {end * 1e9:.3f} ns, before the bias is up at {start * 1e9:.3f} ns"
+        )
+    _, span = window(time, output, start, end)
+    return float(span.max() - span.min()), float(span.min())
+
+
+def first_cycle(time, output, input_signal, release):
+    output_edges = rising_edges(time, output)
+    output_edges = output_edges[output_edges >= release]
+    if len(output_edges) < CYCLES + 2:
+        raise MeasureError(
+            f"{len(output_edges)} output rising edges after the release, {CYCLES + 2} needed"
+        )
+    input_edges = rising_edges(time, input_signal)
+    input_period = mean_period(
+        input_edges[(input_edges >= output_edges[0]) & (input_edges <= output_edges[-1])]
+    )
+    cycle_ratios = np.diff(output_edges) / input_period
+    swings = cycle_swings(time, output, output_edges)
+
+    # the first cycle is judged against a settled, divided output
+    settled = is_divided(cycle_ratios[-CYCLES:])
+    if not np.all(settled):
+        raise MeasureError(
+            f"{np.count_nonzero(~settled)} of the last {CYCLES} cycles are not divided"
+        )
+    return float(cycle_ratios[0]), float(swings[0]), float(np.mean(swings[-CYCLES:]))
+
+
+# headroom
+
+def crossings_and_crests(time, values, start, end):
+    rising, falling = edges(time, values)
+    crossings = np.sort(np.concatenate((rising, falling)))
+    crossings = crossings[(crossings >= start) & (crossings <= end)]
+    if len(crossings) < 2:
+        raise MeasureError(f"{len(crossings)} zero crossings in the window, at least 2 needed")
+
+    crests = []
+    for left, right in zip(crossings[:-1], crossings[1:]):
+        inside = np.flatnonzero((time > left) & (time < right))
+        if not len(inside):
+            raise MeasureError("no sample between two zero crossings")
+        crests.append(time[inside[np.argmax(np.abs(values[inside]))]])
+    return crossings, np.array(crests)

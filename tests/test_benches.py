@@ -362,6 +362,46 @@ def test_wake_without_enable(run_measure, tmp_path):
     assert "enable" in error
 
 
+def test_wake_labels_phases_by_file_name(run_measure, tmp_path):
+    write_transient(tmp_path / "wake_0.raw", wake_record())
+    broken = write_transient(tmp_path / "wake_1.raw", wake_record())
+    broken.write_bytes(broken.read_bytes()[:-100])
+    write_transient(tmp_path / "wake_2.raw", wake_record(slip=20))
+    write_transient(tmp_path / "wake_10.raw", wake_record(slip=25))
+    code, figures, error = run_measure("wake", tmp_path)
+
+    assert code == 1
+    assert "wake_1.raw" in error
+    assert "settle_ns" not in figures and "lock_ns" not in figures
+    assert set(name for name in figures if name.startswith("settle_phase")) == {
+        "settle_phase0_ns", "settle_phase2_ns", "settle_phase10_ns",
+    }
+    assert figures["settle_phase0_ns"] == pytest.approx(1e9 * (WAKE_SETTLED - WAKE_ENABLE), abs=0.01)
+    assert figures["settle_phase2_ns"] == pytest.approx(
+        1e9 * (18e-9 + 21.1 * OUTPUT_PERIOD - WAKE_ENABLE), abs=0.01)
+    assert figures["settle_phase10_ns"] == pytest.approx(
+        1e9 * (18e-9 + 26.1 * OUTPUT_PERIOD - WAKE_ENABLE), abs=0.01)
+
+
+def test_wake_one_phase_a_run(run_measure, tmp_path):
+    write_transient(tmp_path / "wake_5.raw", wake_record(slip=20))
+    code, figures, _ = run_measure("wake", tmp_path)
+    late = 1e9 * (18e-9 + 21.1 * OUTPUT_PERIOD - WAKE_ENABLE)
+    assert code == 0
+    assert figures["settle_ns"] == pytest.approx(late, abs=0.01)
+    assert figures["settle_phase5_ns"] == pytest.approx(late, abs=0.01)
+    assert "settle_phase0_ns" not in figures
+
+
+def test_wake_file_without_a_phase_number(run_measure, tmp_path):
+    write_transient(tmp_path / "wake_0.raw", wake_record())
+    write_transient(tmp_path / "wake_late.raw", wake_record())
+    code, figures, error = run_measure("wake", tmp_path)
+    assert code == 1
+    assert "wake_late.raw" in error
+    assert "settle_ns" not in figures and "settle_phase0_ns" in figures
+
+
 # power-down
 
 def powerdown_record(stop=220e-9):
@@ -510,21 +550,37 @@ def test_function_and_divide_from_ngspice(run_measure, ngspice):
 
 # regeneration
 
-def regeneration_record(gain, test_amplitude=0.02):
+def regeneration_record(gain, test_amplitude=0.02, lag=35.0, third_lag=80.0, mixer_lag=40.0,
+                        rf_phase=50.0, buffer_phase=30.0, third=0.5):
     time = uniform_time(30e-9)
-    phase = 2 * np.pi * INPUT_FREQUENCY / 2 * time
-    test = test_amplitude * np.sin(phase)
-    returned = gain * test_amplitude * np.sin(phase + 1.1) + 0.5 * test_amplitude * np.sin(3 * phase)
-    input_wave = 0.4 * np.sin(2 * phase)
-    return {
-        "time": time,
-        "v(inp)": 1.0 + input_wave / 2,
-        "v(inn)": 1.0 - input_wave / 2,
-        "v(lop)": 1.35 + test / 2,
-        "v(lon)": 1.35 - test / 2,
-        "v(retp)": 1.35 + returned / 2,
-        "v(retn)": 1.35 - returned / 2,
-    }
+    angle = 2 * np.pi * INPUT_FREQUENCY / 2 * time
+
+    def wave(amplitude, harmonic, degrees):
+        return amplitude * np.cos(harmonic * angle + np.radians(degrees))
+
+    # the input buffer shifts the rf, so a phase against the source is off by buffer_phase
+    input_wave = wave(0.4, 2, rf_phase - buffer_phase)
+    rf = wave(0.3, 2, rf_phase)
+
+    # lo test tone at f_out, div as the product of rf and lo delayed by mixer_lag
+    test_phase = -90.0
+    test = wave(test_amplitude, 1, test_phase)
+    divided_phase = rf_phase - test_phase - mixer_lag
+    divided_third = rf_phase + test_phase - 70.0
+    divided = wave(2.5 * test_amplitude, 1, divided_phase) + wave(0.75 * test_amplitude, 3, divided_third)
+
+    returned = (
+        wave(gain * test_amplitude, 1, divided_phase - lag)
+        + wave(third * test_amplitude, 3, divided_third - third_lag)
+    )
+    vectors = {"time": time}
+    for name, common, values in (
+        ("in", 1.0, input_wave), ("rf", 0.8, rf), ("lo", 1.35, test),
+        ("div", 1.2, divided), ("ret", 1.35, returned),
+    ):
+        vectors[f"v({name}p)"] = common + values / 2
+        vectors[f"v({name}n)"] = common - values / 2
+    return vectors
 
 
 @pytest.mark.parametrize("gain", [0.8, 1.7, 3.4])
@@ -540,6 +596,62 @@ def test_regeneration_without_test_tone(run_measure, tmp_path):
     code, figures, error = run_measure("regeneration", tmp_path)
     assert code == 1 and figures == {}
     assert "too small" in error
+
+
+@pytest.mark.parametrize("lag, third_lag, mixer_lag", [(35.0, 80.0, 40.0), (80.0, 250.0, 200.0)])
+def test_regeneration_phases(run_measure, tmp_path, lag, third_lag, mixer_lag):
+    record = regeneration_record(1.7, lag=lag, third_lag=third_lag, mixer_lag=mixer_lag)
+    write_transient(tmp_path / "regeneration.raw", record)
+    code, figures, _ = run_measure("regeneration", tmp_path)
+    assert code == 0
+    assert figures["lag_fout_deg"] == pytest.approx(lag, abs=0.05)
+    assert figures["lag_3fout_deg"] == pytest.approx(third_lag, abs=0.05)
+    assert figures["mixer_lag_deg"] == pytest.approx(mixer_lag, abs=0.05)
+    assert figures["mixer_delay_ps"] == pytest.approx(1e12 * mixer_lag / 360 * OUTPUT_PERIOD, abs=0.2)
+
+
+def test_regeneration_mixer_lag_ignores_the_input_buffer(run_measure, tmp_path):
+    for buffer_phase in (0.0, 30.0, -45.0):
+        record = regeneration_record(1.7, buffer_phase=buffer_phase)
+        write_transient(tmp_path / "regeneration.raw", record)
+        code, figures, _ = run_measure("regeneration", tmp_path)
+        assert code == 0
+        assert figures["mixer_lag_deg"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("pair, moved", [
+    ("div", {"lag_fout_deg", "lag_3fout_deg", "mixer_lag_deg"}),
+    ("ret", {"lag_fout_deg", "lag_3fout_deg"}),
+    ("rf", {"mixer_lag_deg"}),
+])
+def test_regeneration_swapped_pair(run_measure, tmp_path, pair, moved):
+    record = regeneration_record(1.7)
+    record[f"v({pair}p)"], record[f"v({pair}n)"] = record[f"v({pair}n)"], record[f"v({pair}p)"]
+    write_transient(tmp_path / "regeneration.raw", record)
+    code, figures, _ = run_measure("regeneration", tmp_path)
+    assert code == 0
+    expected = {"lag_fout_deg": 35.0, "lag_3fout_deg": 80.0, "mixer_lag_deg": 40.0}
+    for name, value in expected.items():
+        shift = 180.0 if name in moved else 0.0
+        assert figures[name] == pytest.approx((value + shift) % 360, abs=0.05)
+
+
+def test_regeneration_without_rf_gates(run_measure, tmp_path):
+    record = regeneration_record(1.7)
+    del record["v(rfn)"]
+    write_transient(tmp_path / "regeneration.raw", record)
+    code, figures, error = run_measure("regeneration", tmp_path)
+    assert code == 1
+    assert set(figures) == {"gain", "lag_fout_deg", "lag_3fout_deg"}
+    assert "v(rfn)" in error
+
+
+def test_regeneration_without_a_third_harmonic(run_measure, tmp_path):
+    write_transient(tmp_path / "regeneration.raw", regeneration_record(1.7, third=0.0))
+    code, figures, error = run_measure("regeneration", tmp_path)
+    assert code == 1
+    assert "lag_3fout_deg" not in figures and "lag_fout_deg" in figures
+    assert "too small for a phase" in error
 
 
 # headroom
@@ -562,6 +674,9 @@ def headroom_record(margins):
             ripple = 0.05 * np.sin(2 * np.pi * INPUT_FREQUENCY / 2 * time + index)
             vectors[f"v({name}[vdsat])"] = np.full_like(time, 0.1)
             vectors[f"v({name}[vds])"] = 0.1 + margins[group][index] + 0.05 + ripple
+    local = 0.3 * np.sin(2 * np.pi * INPUT_FREQUENCY / 2 * time)
+    vectors["v(xdut.xcore.lop)"] = 1.1 + local / 2
+    vectors["v(xdut.xcore.lon)"] = 1.1 - local / 2
     return vectors
 
 
@@ -589,3 +704,54 @@ def test_headroom_with_a_missing_device(run_measure, tmp_path):
     code, figures, error = run_measure("headroom", tmp_path)
     assert code == 1
     assert "headroom_quad_mv" not in figures and "headroom_tail_mv" in figures
+
+
+def quad_record(crossing, crest):
+    # each quad device's margin is its crossing value where the lo is zero and its crest value at the peaks
+    vectors = headroom_record({group: [0.3] * len(devices) for group, devices in HEADROOM_DEVICES.items()})
+    time = vectors["time"]
+    angle = 2 * np.pi * INPUT_FREQUENCY / 2 * time + 0.3
+    local = 0.3 * np.sin(angle)
+    vectors["v(xdut.xcore.lop)"] = 1.1 + local / 2
+    vectors["v(xdut.xcore.lon)"] = 1.1 - local / 2
+    for index, device in enumerate(HEADROOM_DEVICES["quad"]):
+        name = f"@m.xdut.{device}.msky130_fd_pr__nfet_01v8"
+        shape = np.sin(angle) ** 2
+        vectors[f"v({name}[vds])"] = 0.1 + crossing[index] + (crest[index] - crossing[index]) * shape
+    return vectors
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_headroom_quad_at_crossing_and_crest(run_measure, tmp_path, reverse):
+    crossing = [0.30, 0.12, 0.25, 0.40]
+    crest = [0.05, 0.20, 0.35, 0.15]
+    if reverse:
+        crossing, crest = crossing[::-1], crest[::-1]
+    write_transient(tmp_path / "headroom.raw", quad_record(crossing, crest))
+    code, figures, _ = run_measure("headroom", tmp_path)
+    assert code == 0
+    assert figures["headroom_quad_crossing_mv"] == pytest.approx(120, abs=0.5)
+    assert figures["headroom_quad_crest_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["headroom_quad_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_headroom_quad_crossing_below_crest(run_measure, tmp_path):
+    write_transient(tmp_path / "headroom.raw", quad_record([0.2, -0.04, 0.2, 0.2], [0.3, 0.3, 0.1, 0.3]))
+    code, figures, _ = run_measure("headroom", tmp_path)
+    assert code == 0
+    assert figures["headroom_quad_crossing_mv"] == pytest.approx(-40, abs=0.5)
+    assert figures["headroom_quad_crest_mv"] == pytest.approx(100, abs=0.5)
+
+
+@pytest.mark.parametrize("kind", ["missing", "flat"])
+def test_headroom_without_the_lo(run_measure, tmp_path, kind):
+    vectors = quad_record([0.2] * 4, [0.3] * 4)
+    if kind == "missing":
+        del vectors["v(xdut.xcore.lon)"]
+    else:
+        vectors["v(xdut.xcore.lon)"] = vectors["v(xdut.xcore.lop)"]
+    write_transient(tmp_path / "headroom.raw", vectors)
+    code, figures, error = run_measure("headroom", tmp_path)
+    assert code == 1
+    assert "headroom_quad_crossing_mv" not in figures and "headroom_quad_crest_mv" not in figures
+    assert "headroom_quad_mv" in figures
