@@ -2,7 +2,7 @@ PYTHON ?= python3
 PACKAGES := build/python
 export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: run test signoff packages clean
+.PHONY: run test signoff seed layout packages clean
 
 run: packages
 	signoff sim signoff/orrmill.toml function --corner tt --out build/run
@@ -12,6 +12,23 @@ test: packages
 
 signoff: packages
 	signoff run signoff/orrmill.toml
+
+# small-seed start without the kick, on a patched copy, outside CI
+SEED := build/seed
+CORNERS := tt ss_cold ss_hot ff_hot
+
+seed: packages
+	rm -rf $(SEED) && mkdir -p $(SEED)/tree
+	cp -r cells benches measure signoff $(SEED)/tree/
+	patch -s -d $(SEED)/tree -p1 < benches/seed.patch
+	cd $(SEED)/tree && for corner in $(CORNERS); do \
+		signoff sim signoff/orrmill.toml function --corner $$corner --samples 0 --out ../$$corner; \
+	done
+
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/divider_core.tcl > build/layout/magic.log 2>&1
+	test -s build/layout/divider_core.gds
 
 packages: $(PACKAGES)/.installed
 

@@ -12,7 +12,7 @@ xtogglen QN 0 0 VCCD VCCD DN sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 option klu
-tran 2p 64n 0 6p
+tran 2p 84n 0 6p
 write flipflop.raw
 .endc
 .end

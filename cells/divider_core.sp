@@ -4,10 +4,4 @@ xfeedback VDDA VSSA DIVP DIVN LOP LON VLOCM NB_FB PRE PREB feedback
 
 * kick
 xkick DIVP KICK VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ short pull on divp seeds the loop
-
-* wire loads
-cwdivp DIVP VSSA 10f
-cwdivn DIVN VSSA 10f
-cwlop LOP VSSA 8f
-cwlon LON VSSA 8f
 .ends divider_core

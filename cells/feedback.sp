@@ -1,15 +1,30 @@
 .subckt feedback VDDA VSSA DIVP DIVN LOP LON VLOCM NB PRE PREB
 
+* lag stage input pole, 0.17 of the output period
+xlaginp DIVP GATEP VSSA sky130_fd_pr__res_high_po w=0.69 l=1  $ 1 kohm
+xlaginn DIVN GATEN VSSA sky130_fd_pr__res_high_po w=0.69 l=1  $ matches xlaginp
+xlagcinp GATEP VSSA sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ 120 fF, with the pair gate about 145 ps
+xlagcinn GATEN VSSA sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ matches xlagcinp
+
+* lag stage
+xlagloadp VDDA LAGP VSSA sky130_fd_pr__res_high_po w=2.85 l=6  $ 930 ohm, 0.93 V fully steered
+xlagloadn VDDA LAGN VSSA sky130_fd_pr__res_high_po w=2.85 l=6  $ matches xlagloadp
+xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05  $ 135 fF, output pole 0.17 of the output period
+xlagcn LAGN VDDA sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05  $ matches xlagcp
+xlagp LAGN GATEP LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ 25 uA/um
+xlagn LAGP GATEN LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xlagp
+xlagtail LAGTAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=10 ad=18.1 as=21.8 pd=129 ps=154  $ 1 mA at 8 uA/um
+
 * followers
-xfp VDDA DIVP FOLP FOLP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ lvt on its own p-well, body to source: gain 0.89 instead of 0.84
-xfn VDDA DIVN FOLN FOLN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xfp
+xfp VDDA LAGP FOLP FOLP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ lvt on its own p-well, body to source
+xfn VDDA LAGN FOLN FOLN sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xfp
 xsp FOLP NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.9 as=10.9 pd=76.7 ps=76.7  $ 0.5 mA sink
 xsn FOLN NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.9 as=10.9 pd=76.7 ps=76.7  $ 0.5 mA sink
 
 * coupling to the lo gates
-xccp FOLP LOP sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, about four times the quad gates
-xccn FOLN LON sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ matches xccp
-xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ 2.9 kohm, corner near 90 MHz
+xccp FOLP LOP sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, sets the loop gain against the quad gates
+xccn FOLN LON sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ matches xccp
+xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ 2.9 kohm
 xrln LON VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ matches xrlp
 
 * precharge across r_lo

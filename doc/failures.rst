@@ -44,3 +44,49 @@ Reference overshoot after the precharge
 VLOCM rose 140 mV above its value after the precharge and took until 45 ns after EN to settle within 2 mV. When the follower sinks turn on, their outputs fall by about 1.2 V and push the LO gates below ground through the coupling capacitors. The VLOCM buffer then drives its pass device fully on, and because it could sink only the 20 uA of its sense branch, the output overshot and recovered slowly.
 
 Fix: a copy of the sense device at its own current density feeds a mirror that sinks at the output. It draws little at rest and turns on hard as soon as the output rises above its value. VLOCM now settles in 23.7 ns at tt, which still misses the 20 ns of the specification.
+
+Divide-by-four states with a fast, high-gain loop
+-------------------------------------------------
+
+The first loop with a lag stage (gain 2.8, no designed poles, 0.5 pF coupling) started from a 1 mV seed at tt, but the whole circuit settled into divide-by-four or irregular states at 2.6 GHz at tt and at 2.2 GHz at ss_cold and ss_hot. A block bench of the core with ideal, temperature-scaled bias lines and no kick showed the same states, with DIV carrying pulses instead of a sine.
+
+Cause: the regeneration gain was near 3 with almost no lag from DIV to the LO gates (0 degrees at f_out, 30 degrees at 3 f_out in the regeneration bench at tt), so the lag stage drove the quad hard and the loop behaved like a toggle with a delay. The LO's odd harmonics and DIV's content at three quarters of the input frequency then sustain a state at a quarter of the input frequency. The behavioural loop shows the same split of its window once L passes about 2.
+
+Fix: three designed poles of about equal weight (the load pole at 0.11, the lag stage's input and output poles at 0.17 of the output period) and a regeneration gain near 2, as the behavioural loop gives. The block bench then divided from a 1 mV seed from 1.4 to 3.2 GHz at tt and over 1.8 to 2.6 GHz at every corner with ideal bias lines, and the whole circuit divides over the band at tt, ss_hot and ff_hot.
+
+Output low level too high for the load flip-flop
+------------------------------------------------
+
+The load flip-flops, wired as toggles, never toggled at tt. The output's low level sat near 0.82 V, because the output pair's gates came from a pre-stage on DIV that cannot swing far below DIV's high level, and 540 ohm at 1.8 mA gives only 0.97 V of swing. A toggle flip-flop driven by a 1.2 GHz square wave toggled with a low level of 0.6 V but not 0.7 V at tt, and needed about 0.2 V at ss_cold.
+
+Fix: a three-stage buffer. The input stage stays light on DIV, an AC-coupled gain stage with its gates biased from VSSA drives the output pair, and the output stage's I R of about 3 V pulls its on side down to its tail, so the low level is set by triode resistance (0.12 to 0.15 V at every corner in the block bench).
+
+Muted output not static
+-----------------------
+
+With MUTE high the output carried 67 mVpp at the input frequency. The channel current of the old output pair showed 130 uA pulses in each device every cycle: with the run switch off, the pair's common source floated and the running pre-stage moved charge from OUTP to OUTN through it.
+
+Fix: MUTE opens the gain stage's load supply, so the output pair's gates sit static and low, and a separate device steers the output tail to OUTN. The coupling capacitors keep their charge, so the first cycle after the release is clean.
+
+Low loop gain at ss_cold
+------------------------
+
+At ss_cold the whole circuit divides at 1.8 and 2.2 GHz but not at 2.6 GHz, and does not lock at 150 mVpp. The core's block bench with ideal bias lines reproduces this with the lines at 0.5 of their tt current, which is what the bias gives there, and divides over the whole band with the lines at 0.70 of tt, which a weak-inversion core with I R following absolute temperature would give. A larger RF drive (input buffer loads 1.5 and 2 times larger) did not help, so the loss is the core's own I_tail R_L (0.55 of tt).
+
+Fix: open. The bias must keep I_tail R_L within 0.75 to 1.3 of tt (next note).
+
+Tail current follows VDDA
+-------------------------
+
+At tt the mixer's I_tail R_L is 0.73, 0.86 and 1.00 V at 1.62, 1.8 and 1.98 V (a tail copy held at 0.3 V in an operating-point probe of the bias). The core's own current moves by plus or minus 8 %, because the drain of xm2 (L = 0.25 um) sits on PG and that of xm4 on NG, both of which move with VDDA against a source on VDDP. The distribution adds about as much again: the nfet copies into PD have their drains on PD, and the pfet line sources have their sources on VDDP and their drains on the lines. Together with the core's moderate inversion this gives 0.60 of tt at ss_cold and 1.44 at ff_hot.
+
+Lengthening xm3 and xm4 to 2 um cut the core's own movement to plus or minus 4 % but left the distribution at plus or minus 10 %. Cascoded line sources and a weak-inversion core (bias_startup attempts 4 and 5) reached 0.73 to 1.33 of tt but slowed the start-up to 39 ns.
+
+Fix: open. The line sources and the core's mirror need drains that do not follow VDDA, with cascode bias that settles as fast as NG.
+
+Reference buffer margin with the precharge closed
+-------------------------------------------------
+
+The VLOCM buffer's loop has 65 to 74 degrees of phase margin at rest but 34 to 37 degrees while the precharge holds the LO coupling capacitors on its output (``buffer_stability`` bench), which fits its overshoot of 150 mV and more during the precharge.
+
+Fix: open. The buffer needs compensation for that load, or an isolating resistance in the precharge path.

@@ -3,7 +3,7 @@ import json
 import math
 import sys
 import time as clock
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -43,15 +43,15 @@ class BandError(RuntimeError):
 
 @dataclass(frozen=True)
 class Parameters:
-    gain: float = 3.0
-    load_pole: float = 0.15 * OUTPUT_PERIOD
-    lag_poles: tuple = (0.15 * OUTPUT_PERIOD,)
+    gain: float = 1.9
+    load_pole: float = 0.16 * OUTPUT_PERIOD
+    lag_poles: tuple = (0.16 * OUTPUT_PERIOD, 0.16 * OUTPUT_PERIOD)
     delay: float = 0.0
     coupling_corner: float = 75e6
     switching_voltage: float = 0.15
     load_swing: float = 0.7
-    rf_drive: str = "linear"
-    rf_peak: float = 0.6
+    rf_drive: str = "limited"
+    rf_peak: float = 8.0
     rf_limit: float = 1.0
 
     def __post_init__(self):
@@ -180,10 +180,13 @@ def _system(parameters, scale):
         matrix[4] = (signal - unit[4]) * rate
         signal = signal - unit[4]
 
-    taus = [parameters.load_pole, *parameters.lag_poles]
-    if parameters.delay:
-        taus.append(parameters.delay / 2)
-    return matrix, forcing, signal / parameters.switching_voltage, min(taus) * scale
+    return matrix, forcing, signal / parameters.switching_voltage
+
+
+def _fastest_rate(matrix, forcing, readout, peak):
+    # largest eigenvalue of the loop linearised at either crest of the drive
+    coupling = forcing * peak * np.outer(np.eye(5)[0], readout)
+    return max(np.abs(np.linalg.eigvals(matrix + sign * coupling)).max() for sign in (1, -1))
 
 
 def simulate(cases, periods=INPUT_PERIODS, recorded=RECORDED_PERIODS):
@@ -201,12 +204,13 @@ def simulate(cases, periods=INPUT_PERIODS, recorded=RECORDED_PERIODS):
     state = np.zeros((5, lanes))
 
     for lane, (parameters, scale, frequency, amplitude, seed) in enumerate(cases):
-        matrix, forcing, readout, shortest = _system(parameters, scale)
+        matrix, forcing, readout = _system(parameters, scale)
         matrices[lane], forcings[lane], readouts[lane] = matrix / frequency, forcing / frequency, readout
         peaks[lane] = parameters.rf_peak * amplitude / REFERENCE_AMPLITUDE
         if parameters.rf_drive == "limited":
             limits[lane] = parameters.rf_limit
-        steps = max(steps, math.ceil(1 / (frequency * shortest)))
+        rate = _fastest_rate(matrix, forcing, readout, abs(drive(parameters, amplitude, 1.0)))
+        steps = max(steps, math.ceil(rate / frequency))
         state[0, lane] = seed
     if steps > MAXIMUM_STEPS:
         raise ValueError(f"{steps} steps an input period needed, at most {MAXIMUM_STEPS}")
@@ -370,18 +374,18 @@ def main(argv=None):
     answers = bands([(parameters, scale) for _, parameters, scale in rows], arguments.amplitude, arguments.seed)
 
     print(f"amplitude {1e3 * arguments.amplitude:.0f} mVpp, seed {1e3 * arguments.seed:.3g} mV")
-    print(f"{'corner':8} {'scale':>5} {'gain':>5} {'low GHz':>8} {'high GHz':>9} {'ratio':>6}  1.8 to 2.6 GHz")
+    print(f"{'corner':8} {'scale':>5} {'L 2.4G':>6} {'low GHz':>8} {'high GHz':>9} {'ratio':>6}  1.8 to 2.6 GHz")
     failed = False
     for (corner, parameters, scale), answer in zip(rows, answers):
         gain = loop_gain(parameters, REFERENCE_INPUT, arguments.amplitude, scale)
         if isinstance(answer, BandError):
-            print(f"{corner:8} {scale:5.2f} {gain:5.2f}  no window: {answer}")
+            print(f"{corner:8} {scale:5.2f} {gain:6.2f}  no window: {answer}")
             failed = True
             continue
         low, high = answer
         covered = "covered" if low <= TARGET_BAND[0] and high >= TARGET_BAND[1] else "missed"
-        print(f"{corner:8} {scale:5.2f} {gain:5.2f} {low / 1e9:8.3f} {high / 1e9:9.3f} {high / low:6.2f}  {covered}")
-    print(f"{clock.perf_counter() - started:.0f} s", file=sys.stderr)
+        print(f"{corner:8} {scale:5.2f} {gain:6.2f} {low / 1e9:8.3f} {high / 1e9:9.3f} {high / low:6.2f}  {covered}")
+    print(f"band search took {clock.perf_counter() - started:.0f} s", file=sys.stderr)
     return 1 if failed else 0
 
 

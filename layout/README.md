@@ -1,0 +1,49 @@
+# divider_core layout
+
+`divider_core.tcl` draws the Gilbert-cell mixer, the feedback path and the kick device of `divider_core` in Magic, with the PDK's own device generators for every device. Device sizes are read from `cells/divider_core.sp`, `cells/mixer.sp` and `cells/feedback.sp` each time the script runs, so a resized device is drawn at its new size. The cell is 74.4 by 78.9 um.
+
+    make layout    # build/layout/divider_core.mag (with its device cells) and divider_core.gds
+
+The layout is signed off by `signoff run signoff/core.toml`: DRC in the PDK's KLayout deck and Magic's full rules, LVS by netgen, capacitance extraction and the `core_return` row on the extracted netlist at the four locked corners.
+
+## Floor plan
+
+The P half of every matched pair lies left of the vertical axis and the N half is its mirror image. The transistors are stacked on the axis, from the bottom: the mixer tail, the RF pair, the switching quad, the lag pair, the current sinks and the two followers. A column of resistors runs beside them on each side, and the MiM capacitors lie outside the resistors.
+
+| Devices | Arrangement |
+|---|---|
+| xq1 to xq4 | one array of 18 fingers: a dummy, (q1 q4 q3 q2 q2 q3 q4 q1) twice, a dummy, so the four devices share one centroid and DIVP and DIVN have four drain columns each |
+| xrp, xrn | one array: a dummy, (rp rn rn rp) four times, a dummy, with TAIL on the shared columns |
+| xlagp, xlagn | two arrays side by side, (p n n p) and (n p p n), so that LAGP and LAGN have the same drain diffusion |
+| xsp, xlagtail, xsn | one array on NB_FB, sources shared |
+| xfp, xfn | each in its own p-well over deep n-well, the p-well tied to the follower's source, the n-well ring to VDDA |
+| xccp, xpolep, xlagcinp, xlagcp | stacked from the bottom in the outer column, mirrored for the N side |
+
+A dummy's gate is tied in li to its outer column, which is also the shared source of its neighbour (SP), so gate, drain and source are one net and LVS drops it. Fingers with l below 0.26 um are drawn at a pitch of 0.54 um, so that each finger has a gate contact at both ends and one array can carry two gate nets, one strap above and one below.
+
+Metal 1 carries gate straps, metal 2 the source and drain straps across each array, metal 3 the vertical nets and the VSSA (inner) and VDDA (outer) trunks, and metal 4 the capacitor plates and the FOLP/FOLN route down the outside of each side.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| VDDA | metal 3 | top rail |
+| VSSA | metal 3 | left VSSA trunk |
+| RFP, RFN | metal 1 | RF pair gate straps, left and right |
+| DIVP, DIVN | metal 2 | quad drain straps, left and right |
+| NB_MIX, NB_FB | metal 1 | gate joins of the tail and of the sinks |
+| KICK | metal 1 | kick gate, left of the quad |
+| PRE, PREB, VLOCM | metal 2 | bottom buses, centre |
+
+## Extracted capacitance
+
+Wiring capacitance of `signoff extract signoff/core.toml divider_core`, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 512 fF.
+
+| Net | Total (fF) | To VSSA (fF) | To VDDA (fF) |
+|---|---|---|---|
+| DIVP, DIVN | 31.7, 31.8 | 6.1, 5.1 | 8.2, 8.2 |
+| LOP, LON | 38.3, 38.7 | 10.2, 10.0 | 1.7, 1.6 |
+| LAGP, LAGN | 25.0, 25.0 | 7.6, 7.4 | 7.5, 7.5 |
+| GATEP, GATEN | 13.1, 13.7 | 10.3, 10.6 | 0.1, 0.1 |
+
+Magic counts the overlap of each MiM capacitor's top metal 4 with its own metal 3 plate as wiring, beside the capacitor's model. A lone generated cap_mim_m3_1 extracts with 18.0 fF (14 by 14 um), 7.6 fF (8.9), 6.3 fF (8.05) and 5.5 fF (7.5) between its plates, 4.6% of the 14 um device. This accounts for 18.0 of the 18.1 fF between LOP and FOLP, 7.6 of the 8.2 fF from DIVP to VDDA, 6.3 of the 7.5 fF from LAGP to VDDA and 5.5 of the 10.3 fF from GATEP to VSSA. DIVP and DIVN also couple by about 7 fF each to SP and SN, mostly along the interdigitated drain and source columns of the quad.
