@@ -3,14 +3,14 @@
 * lag stage input pole, 0.17 of the output period
 xlaginp DIVP GATEP VSSA sky130_fd_pr__res_high_po w=0.69 l=1  $ 1 kohm
 xlaginn DIVN GATEN VSSA sky130_fd_pr__res_high_po w=0.69 l=1  $ matches xlaginp
-xlagcinp GATEP VSSA sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ 120 fF, with the pair gate about 145 ps
-xlagcinn GATEN VSSA sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5  $ matches xlagcinp
+xlagcinp GATEP VSSA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  $ 107 fF, with the pair gate and wiring about 145 ps
+xlagcinn GATEN VSSA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  $ matches xlagcinp
 
 * lag stage
-xlagloadp VDDA LAGP VSSA sky130_fd_pr__res_high_po w=2.85 l=6  $ 930 ohm, 0.93 V fully steered
-xlagloadn VDDA LAGN VSSA sky130_fd_pr__res_high_po w=2.85 l=6  $ matches xlagloadp
-xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05  $ 135 fF, output pole 0.17 of the output period
-xlagcn LAGN VDDA sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05  $ matches xlagcp
+xlagloadp VDDA LAGP VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ 1.08 kohm, 1.08 V fully steered
+xlagloadn VDDA LAGN VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ matches xlagloadp
+xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ 86 fF, with the drawn wiring an output pole of 0.17 of the output period
+xlagcn LAGN VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ matches xlagcp
 xlagp LAGN GATEP LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ 25 uA/um
 xlagn LAGP GATEN LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xlagp
 xlagtail LAGTAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=10 ad=18.1 as=21.8 pd=129 ps=154  $ 1 mA at 8 uA/um

@@ -3,8 +3,8 @@
 * loads
 xloadp VDDA DIVP VSSA sky130_fd_pr__res_high_po w=2.85 l=2.7  $ 420 ohm, I_tail R_L of 0.78 V keeps the quad saturated at ss_hot
 xloadn VDDA DIVN VSSA sky130_fd_pr__res_high_po w=2.85 l=2.7  $ matches xloadp
-xpolep DIVP VDDA sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  $ 165 fF, load pole 0.11 of the output period
-xpolen DIVN VDDA sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9  $ matches xpolep
+xpolep DIVP VDDA sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3  $ 145 fF, with the drawn div wiring a load pole of 0.11 of the output period
+xpolen DIVN VDDA sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3  $ matches xpolep
 
 * switching quad
 xq1 DIVP LOP SP VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7  $ 25 uA/um with the rf pair switched, wider loads div and lo
