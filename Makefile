@@ -13,7 +13,7 @@ test: packages
 signoff: packages
 	signoff run signoff/orrmill.toml
 
-# small-seed start without the kick, on a patched copy, outside CI
+# small-seed start without the kick, on a patched copy of the schematic, outside CI
 SEED := build/seed
 CORNERS := tt ss_cold ss_hot ff_hot
 
@@ -22,7 +22,7 @@ seed: packages
 	cp -r cells benches measure signoff $(SEED)/tree/
 	patch -s -d $(SEED)/tree -p1 < benches/seed.patch
 	cd $(SEED)/tree && for corner in $(CORNERS); do \
-		signoff sim signoff/orrmill.toml function --corner $$corner --samples 0 --out ../$$corner; \
+		signoff sim signoff/orrmill.toml function --corner $$corner --samples 0 --schematic --out ../$$corner; \
 	done
 
 layout:

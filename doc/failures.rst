@@ -90,3 +90,17 @@ Reference buffer margin with the precharge closed
 The VLOCM buffer's loop has 65 to 74 degrees of phase margin at rest but 34 to 37 degrees while the precharge holds the LO coupling capacitors on its output (``buffer_stability`` bench), which fits its overshoot of 150 mV and more during the precharge.
 
 Fix: open. The buffer needs compensation for that load, or an isolating resistance in the precharge path.
+
+Open LO net from a via with no cut
+----------------------------------
+
+An early layout passed Magic's DRC but failed LVS with LOP and LON open. A via3 drawn 0.315 um wide (the sum of two rounded offsets) is legal in Magic's database but is written to GDS with no cut.
+
+Fix: the script snaps every via centre to the manufacturing grid before it draws the via.
+
+MIM plates counted twice in the extraction
+------------------------------------------
+
+The extracted core carries 18 fF between LOP and FOLP beside the 0.4 pF coupling capacitor, and several fF on each pole capacitor's nets. A lone generated cap_mim_m3_1, extracted alone, shows the same: Magic counts the overlap of the capacitor's metal 4 with its own metal 3 plate as wiring on top of the device model, 4.6 % of a 14 um capacitor.
+
+Fix: none in the layout. The pole capacitors were trimmed against the extracted netlist as it is simulated, so the loop's poles hold their place in the runs that sign it off.

@@ -61,7 +61,27 @@ def worst(row, values):
     return max(values, key=lambda pair: (distance(pair[1]), pair[0]))
 
 
-def table(commit=None):
+def worst_figure(run, row):
+    bench, name = row["figure"].split(".")
+    folders = sorted(path.name for path in (run / "spec" / bench).glob("*") if path.is_dir()) \
+        if (run / "spec" / bench).is_dir() else []
+    runs = [folder for folder in folders if run_matches(folder, row)]
+    values = [(folder, figures(run / "spec" / bench / folder / "post.log").get(name)) for folder in runs]
+    measured = [(folder, value) for folder, value in values if value is not None]
+    if not values:
+        return "no bench yet"
+    missing = len(values) - len(measured)
+    text = ""
+    if measured:
+        where, value = worst(row, measured)
+        text = (f"{value:.4f}" if 0.1 <= abs(value) < 1e4 else f"{value:.3g}") \
+            + (f" {row['unit']}" if row.get("unit") else "") + f" ({readable(where)})"
+    if missing:
+        text += ("; " if text else "") + f"{missing} of {len(values)} runs without a figure"
+    return text
+
+
+def table(commit=None, schematic=None):
     report = json.loads((RUN / "report.json").read_text())
     statuses = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
     rows = tomllib.loads(LIMITS.read_text())["spec"]
@@ -74,44 +94,35 @@ def table(commit=None):
         if changed:
             commit += " with uncommitted changes"
 
-    lines = [
-        f"Configuration `signoff/orrmill.toml`, commit {commit}, verdict {report['verdict']}, schematic netlists. "
-        "Each figure is the worst over the row's runs, with the run (corner, setting, sample) that gave it.",
-        "",
-        "| Row | Limit | Worst figure | Run | Runs without a figure | Status |",
-        "|---|---|---|---|---|---|",
-    ]
+    lines = [f"Configuration `signoff/orrmill.toml`, verdict {report['verdict']}. "
+             f"The drawn-core column comes from the full run of commit {commit}, with the divider core extracted "
+             "from its layout (capacitance only) and the other blocks as schematics."]
+    if schematic:
+        path, label = schematic
+        lines[0] += f" The schematic column comes from the full run of commit {label}, every block a schematic."
+    lines[0] += " Each figure is the worst over the row's runs, with the run (corner, setting, sample) that gave it."
+    lines += ["", "| Row | Limit | Drawn core | Schematic | Status |", "|---|---|---|---|---|"]
     for row in rows:
-        bench, name = row["figure"].split(".")
-        folders = sorted(path.name for path in (RUN / "spec" / bench).glob("*") if path.is_dir()) \
-            if (RUN / "spec" / bench).is_dir() else []
-        runs = [folder for folder in folders if run_matches(folder, row)]
-        values = [(folder, figures(RUN / "spec" / bench / folder / "post.log").get(name)) for folder in runs]
-        measured = [(folder, value) for folder, value in values if value is not None]
-        missing = len(values) - len(measured)
-        figure, where = ("", "")
-        if measured:
-            where, value = worst(row, measured)
-            figure = (f"{value:.4f}" if 0.1 <= abs(value) < 1e4 else f"{value:.3g}") \
-                + (f" {row['unit']}" if row.get("unit") else "")
-            where = readable(where)
         status = STATUS.get(statuses.get(row["name"], ""), statuses.get(row["name"], "not run"))
         if row.get("stretch"):
             status = "stretch, printed only"
-        runs_text = f"{missing} of {len(values)}" if values else "no bench yet"
-        lines.append(f"| {row['name']} | {limit_text(row)} | {figure} | {where} | {runs_text} | {status} |")
+        drawn = worst_figure(RUN, row)
+        plain = worst_figure(ROOT / schematic[0], row) if schematic else "not run"
+        lines.append(f"| {row['name']} | {limit_text(row)} | {drawn} | {plain} | {status} |")
     return "\n".join(lines)
 
 
 def main():
-    # an optional argument names the commit the run was made at, when the generator has changed since
-    commit = sys.argv[1] if len(sys.argv) > 1 else None
+    # optional arguments: the commit the run was made at, when the generator has changed since, and a
+    # saved schematic run as FOLDER=COMMIT
+    commit = sys.argv[1] if len(sys.argv) > 1 and sys.argv[1] != "-" else None
+    schematic = tuple(sys.argv[2].split("=", 1)) if len(sys.argv) > 2 else None
     text = README.read_text()
     if BEGIN not in text or END not in text:
         sys.exit("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(f"{head}{BEGIN}\n{table(commit)}\n{END}{tail}")
+    README.write_text(f"{head}{BEGIN}\n{table(commit, schematic)}\n{END}{tail}")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,18 @@
 # Orrmill
 
-Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, built as a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through source followers and MIM coupling capacitors. The mixer's resistive loads filter the loop, so the macro gives an output only while the input drives it. The radar switches the macro off between chirps, and a constant-gm bias with a precharge and a deterministic kick wakes it in a defined time.
+Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, built as a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The loop's phase is designed: the mixer's load pole and the lag stage's input and output poles, each near 0.1 to 0.17 of the output period, give the loop the lag that a one-pole loop lacks, and the lag stage makes up their loss of gain. Without input the loop gain is zero, so the macro gives an output only while the input drives it. The radar switches the macro off between chirps, and a constant-gm bias with a precharge and a deterministic kick wakes it in a defined time.
 
 ```
-             C_in (board)                                   to flip-flop clock pins
- INP, INN --||--> input_buffer --||--> RF +---- divider_core ------------+
-                  two-stage limiter  C_rf | mixer --> DIVP, DIVN --------+--> output_buffer --> OUTP, OUTN
-                                          |   ^ LO              |        |    (pre-stage, mute)
-                                          |   +-- C_c, R_lo <-- feedback (followers)
-                                          +------------ KICK ------------+
+             C_in (board)                                      to flip-flop clock pins
+ INP, INN --||--> input_buffer --||--> RF +---- divider_core ----------------+
+                  two-stage limiter  C_rf | mixer --> DIVP, DIVN ------------+--> output_buffer --> OUTP, OUTN
+                                          |   ^ LO                   |        |    (three stages, mute)
+                                          |   +-- C_c, R_lo <-- followers <-- lag stage
+                                          +------------ KICK ----------------+
  EN --> bias (constant-gm core, start-up, power-down, references, precharge, kick) --> tails, VICM, VRFCM, VLOCM, PRE, KICK, BIAS_OK
 ```
+
+The divider core is drawn in Magic by `layout/divider_core.tcl` from the PDK's device generators, and every whole-circuit run simulates its extraction.
 
 ## Results
 
@@ -46,18 +48,22 @@ Configuration `signoff/orrmill.toml`, commit 13c4230, verdict OPEN, schematic ne
 | lock_100mv | 1.999 to 2.001 |  |  | 4 of 4 | stretch, printed only |
 <!-- end of results -->
 
-Figures come from the schematic with junction areas and estimated wire loads. Only the typical corner is designed for so far, and the rows that are not met are listed with their reasons in `signoff/pending`. A row reads "not measured" when at least one of its runs gave no figure, which here means that the divider gave no divided output in that run.
+The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The rows that are not met are listed with their reasons in `signoff/pending`; most of them fail at ss_cold only, where the bias gives the mixer 0.55 of its typical I_tail R_L. A row reads "not measured" when at least one of its runs gave no figure, which here means that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the regeneration, headroom, seed and crossing runs.
 
-The full run of commit 13c4230 in CI took 880 s on eight cores, 99 core-minutes of ngspice in all (about 50 minutes on two cores). With eight runs side by side a transient took 40 to 52 s, and the function bench alone takes about 30 s.
+RUNTIME_PLACEHOLDER
 
 ## Getting started
 
     make run     # the whole divider at typical: prints ratio, swing and power
-    make test    # the measurement code's tests
+    make test    # the measurement code's and the behavioural loop's tests
 
-Both commands install the Python packages they need (numpy and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`.
+Both commands install the Python packages they need (numpy and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic. `make run` simulates the schematic core until `make layout` has drawn it.
 
-The project is signed off by the `signoff` command, which runs every bench at every corner and holds each figure to the specification (`make signoff`, or `signoff run signoff/orrmill.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+    make layout  # build/layout/divider_core.gds from layout/divider_core.tcl
+    make seed    # the small-seed run without the kick, at every corner, outside CI
+    python3 -m model.loop   # the behavioural loop's band at the hot corners' scalings
+
+The project is signed off by the `signoff` command, a tool that the project needs on the machine. It runs every bench at every corner and holds each figure to the specification (`make signoff`, or `signoff run signoff/orrmill.toml`), and `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and its own row). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Pins
 
@@ -74,11 +80,13 @@ The project is signed off by the `signoff` command, which runs every bench at ev
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file: `input_buffer`, `mixer`, `feedback`, `divider_core`, `output_buffer`, `bias` and the analog top `orrmill` |
-| `benches/` | ngspice decks on the whole circuit, sharing `fixture.sp` |
+| `cells/` | one SPICE subcircuit a file: `input_buffer`, `mixer`, `feedback`, `divider_core`, `output_buffer`, `bias` with `reference_buffer` and `bias_logic`, and the analog top `orrmill` |
+| `benches/` | ngspice decks on the whole circuit, sharing `fixture.sp` and `drive.sp`; `core.sp` on the drawn core alone; `seed.patch` for the seed run |
+| `layout/` | the Magic script of the divider core and its picture script |
+| `model/` | the behavioural loop (`loop.py`) |
 | `measure/` | measurement code that reads ngspice raw files and prints the figures |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest cases for the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, failure notes and attempt records |
+| `signoff/` | the locked limits, the whole-circuit configuration `orrmill.toml`, the drawn core's `core.toml`, the pending list, and in `crossings/` the configuration of the crossing runs (outside CI) |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review, failure notes, attempt records, results generator and the layout picture |
 
-The measurement code uses numpy alone; scipy is not needed.
+The measurement code and the behavioural loop use numpy alone; scipy is not needed.
