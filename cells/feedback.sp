@@ -9,7 +9,7 @@ xlagcinn GATEN VSSA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  $ matches xlagcinp
 * lag stage
 xlagloadp VDDA LAGP VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ 1.08 kohm, 1.08 V fully steered
 xlagloadn VDDA LAGN VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ matches xlagloadp
-xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ 86 fF, with the drawn wiring an output pole of 0.17 of the output period
+xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ 86 fF, with the drawn wiring an output pole of about 0.19 of the output period
 xlagcn LAGN VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ matches xlagcp
 xlagp LAGN GATEP LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ 25 uA/um
 xlagn LAGP GATEN LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xlagp

@@ -1,9 +1,9 @@
 .subckt mixer VDDA VSSA RFP RFN LOP LON DIVP DIVN NB
 
 * loads
-xloadp VDDA DIVP VSSA sky130_fd_pr__res_high_po w=2.85 l=2.7  $ 420 ohm, I_tail R_L of 0.78 V keeps the quad saturated at ss_hot
+xloadp VDDA DIVP VSSA sky130_fd_pr__res_high_po w=2.85 l=2.7  $ 420 ohm, I_tail R_L of 0.86 V at tt keeps the quad saturated at ss_hot
 xloadn VDDA DIVN VSSA sky130_fd_pr__res_high_po w=2.85 l=2.7  $ matches xloadp
-xpolep DIVP VDDA sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3  $ 145 fF, with the drawn div wiring a load pole of 0.11 of the output period
+xpolep DIVP VDDA sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3  $ 145 fF, with the drawn div wiring a load pole of about 0.12 of the output period
 xpolen DIVN VDDA sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3  $ matches xpolep
 
 * switching quad
@@ -17,5 +17,5 @@ xrp SP RFP TAIL VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd
 xrn SN RFN TAIL VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103  $ matches xrp
 
 * tail
-xtail TAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37.7 as=37.7 pd=268 ps=268  $ 2.0 mA at 8 uA/um
+xtail TAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=250 l=0.5 nf=25 ad=37.7 as=37.7 pd=268 ps=268  $ about 2 mA at tt, 8 uA/um of the line
 .ends mixer

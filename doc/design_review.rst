@@ -71,7 +71,7 @@ Faults
      - minor
      - The third harmonic on DIV can add crossings at 1.8 GHz, ff_hot.
      - Pole placed, third harmonic recorded.
-     - The load pole is now placed at 0.11 of the output period. The third harmonic at 1.8 GHz, ff_hot is not recorded yet (``div-pole``).
+     - The load pole is now placed at about 0.12 of the output period. The third harmonic at 1.8 GHz, ff_hot is not recorded yet (``div-pole``).
    * - DR-12
      - minor
      - MUTE released on a reference edge can leave a runt first pulse.
@@ -95,7 +95,7 @@ Faults
    * - S1-1
      - serious
      - The loop divided only on about 30 degrees of parasitic lag, so ss_cold never divided and 4 fF more on DIV lost the state.
-     - A lag stage between DIV and the followers and three designed poles of about equal weight (the load pole at 0.11, the lag stage's input and output poles at 0.17 of the output period), sized with the behavioural loop.
+     - A lag stage between DIV and the followers and three designed poles of about equal weight (on the drawn core the load pole at about 0.12, the lag stage's input and output poles at about 0.17 and 0.19 of the output period), sized with the behavioural loop.
      - Regeneration table below (lag from DIV to the LO gates 70 to 115 degrees at f_out); seed run below, which divides at every corner with the kick removed; band and lock rows.
    * - S1-2
      - serious
@@ -156,7 +156,7 @@ Faults
      - serious
      - Moving V_locm trades the quad's margin against the RF pair's one for one.
      - Levels from the headroom bench, I_tail R_L cut, V_locm referred to VDDA.
-     - Headroom table below at the LO crossing and crest. I_tail R_L is 0.78 V at tt (420 ohm). V_locm as for S1-3.
+     - Headroom table below at the LO crossing and crest. I_tail R_L is 0.86 V at tt (420 ohm). V_locm as for S1-3.
    * - P2-4
      - serious
      - The wake budget took ss_hot as the slow corner, but ss_cold runs 2.0 to 2.4 times tt.

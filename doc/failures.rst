@@ -52,7 +52,7 @@ The first loop with a lag stage (gain 2.8, no designed poles, 0.5 pF coupling) s
 
 Cause: the regeneration gain was near 3 with almost no lag from DIV to the LO gates (0 degrees at f_out, 30 degrees at 3 f_out in the regeneration bench at tt), so the lag stage drove the quad hard and the loop behaved like a toggle with a delay. The LO's odd harmonics and DIV's content at three quarters of the input frequency then sustain a state at a quarter of the input frequency. The behavioural loop shows the same split of its window once L passes about 2.
 
-Fix: three designed poles of about equal weight (the load pole at 0.11, the lag stage's input and output poles at 0.17 of the output period) and a regeneration gain near 2, as the behavioural loop gives. The block bench then divided from a 1 mV seed from 1.4 to 3.2 GHz at tt and over 1.8 to 2.6 GHz at every corner with ideal bias lines, and the whole circuit divides over the band at tt, ss_hot and ff_hot.
+Fix: three designed poles of about equal weight (the load pole at about 0.12, the lag stage's input and output poles at about 0.17 and 0.19 of the output period on the drawn core) and a regeneration gain near 2, as the behavioural loop gives. The block bench then divided from a 1 mV seed from 1.4 to 3.2 GHz at tt and over 1.8 to 2.6 GHz at every corner with ideal bias lines, and the whole circuit divides over the band at tt, ss_hot and ff_hot.
 
 Output low level too high for the load flip-flop
 ------------------------------------------------

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .margin import buffer_stability
+from .margin import buffer_stability, return_ratio
 from .raw import RawError, read_raw
 from .waveform import (
     HYSTERESIS_FLOOR,
@@ -412,29 +412,8 @@ def startup(directory, report):
 
 def stability(directory, report):
     with report.attempt("loop_gain_db"):
-        plots = [plot for plot in read_raw(Path(directory) / "stability.raw") if plot.complex]
-        if len(plots) != 2:
-            raise RawError(f"stability.raw: {len(plots)} AC plots, exactly 2 expected")
-        voltage_run, current_run = plots
-        frequency = voltage_run.scale.real
-        if frequency.shape != current_run.scale.shape or not np.allclose(
-            frequency, current_run.scale.real, rtol=1e-9, atol=0
-        ):
-            raise MeasureError("the two AC plots have different frequencies")
-
-        # Middlebrook double injection at one loop point. Node a drives the forward path and
-        # node b is where the loop returns. The voltage run inserts its source so that
-        # v(a) = v(b) + v_injected. The current run injects into the joined node, with
-        # zero-volt sources vb from b to that node and va from it to a, so that both
-        # currents flow the same way round the loop.
-        with np.errstate(divide="ignore", invalid="ignore"):
-            voltage_ratio = -voltage_run["v(b)"] / voltage_run["v(a)"]
-            current_ratio = -current_run["i(vb)"] / current_run["i(va)"]
-            return_ratio = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-            magnitude = np.abs(return_ratio)
-        if not len(magnitude) or not np.all(np.isfinite(magnitude)) or magnitude.max() <= 0:
-            raise MeasureError("return ratio is undefined at some frequency")
-        report.add("loop_gain_db", 20 * np.log10(magnitude.max()))
+        _, ratio = return_ratio(Path(directory) / "stability.raw")
+        report.add("loop_gain_db", 20 * np.log10(np.abs(ratio).max()))
 
 
 BENCHES = {

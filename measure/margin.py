@@ -13,7 +13,11 @@ def return_ratio(path, suffix=""):
     """Return ratio over frequency from a Middlebrook double injection.
 
     The first AC plot holds v(a) and v(b) from the voltage run, the second i(va) and i(vb)
-    from the current run, as in the stability bench. Vector names may carry a suffix (_vicm).
+    from the current run. Vector names may carry a suffix (_vicm). Node a drives the forward
+    path and node b is where the loop returns. The voltage run inserts its source so that
+    v(a) = v(b) + v_injected. The current run injects into the joined node, with zero-volt
+    sources vb from b to that node and va from it to a, so that both currents flow the same
+    way round the loop.
     """
     plots = [plot for plot in read_raw(path) if plot.complex]
     if len(plots) != 2:

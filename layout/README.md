@@ -3,6 +3,7 @@
 `divider_core.tcl` draws the Gilbert-cell mixer, the feedback path and the kick device of `divider_core` in Magic, with the PDK's own device generators for every device. Device sizes are read from `cells/divider_core.sp`, `cells/mixer.sp` and `cells/feedback.sp` each time the script runs, so a resized device is drawn at its new size. The cell is 74.4 by 78.9 um.
 
     make layout    # build/layout/divider_core.mag (with its device cells) and divider_core.gds
+    klayout -zz -r layout/picture.py -rd out=doc/divider_core_layout.png   # the picture in doc/, made from that GDS
 
 The layout is signed off by `signoff run signoff/core.toml`: DRC in the PDK's KLayout deck and Magic's full rules, LVS by netgen, capacitance extraction and the `core_return` row on the extracted netlist at the four locked corners.
 
