@@ -527,6 +527,24 @@ Power-down
 
 Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.55 uA at ff_hot.
 
+Planted faults
+--------------
+
+Each is a patch in ``tests/faults/`` that signoff applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Configuration
+     - Caught by
+   * - ``bias_string_switch.patch``: the gate of the switch that opens the output buffer's gate-bias string in power-down is wired to VDDA
+     - ``signoff/orrmill.toml``
+     - ``powerdown`` row, 102 uA at ff_hot against 5 uA (``signoff sim`` on a patched copy)
+   * - ``layout_lo_via.patch``: the via1 at the start of the LO stack beside the quad is left out
+     - ``signoff/core.toml``
+     - LVS, with LOP and LON unmatched
+
 Measurement tests
 -----------------
 

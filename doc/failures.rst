@@ -104,3 +104,10 @@ MIM plates counted twice in the extraction
 The extracted core carries 18 fF between LOP and FOLP beside the 0.4 pF coupling capacitor, and several fF on each pole capacitor's nets. A lone generated cap_mim_m3_1, extracted alone, shows the same: Magic counts the overlap of the capacitor's metal 4 with its own metal 3 plate as wiring on top of the device model, 4.6 % of a 14 um capacitor.
 
 Fix: none in the layout. The pole capacitors were trimmed against the extracted netlist as it is simulated, so the loop's poles hold their place in the runs that sign it off.
+
+Planted fault that left no figure
+---------------------------------
+
+The first planted circuit fault drew the lag stage's input resistors ten times too long. The patched circuit gave no divided output at tt, so the function bench printed no ratio. Signoff counts a row that goes from a figure to no figure as an error, not as a failure, and reported the fault as not caught.
+
+Fix: the planted circuit fault now wires the gate of the switch that opens the output buffer's gate-bias string to VDDA instead of NB_OUT. The powerdown row then reads 102 uA at ff_hot against its 5 uA limit, a measured failure.
