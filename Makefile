@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 .PHONY: run test signoff seed layout packages clean
 
-run: packages
+run: packages layout
 	signoff sim signoff/orrmill.toml function --corner tt --out build/run
 
 test: packages

@@ -179,6 +179,17 @@ proc gate_strap {array fingers side x_end} {
     hwire m1 $y $left $right 0.23
 }
 
+# every gate of a tail array strapped top and bottom and joined to its bias pin left of the array
+proc bias_gates {array count net y} {
+    set all {}
+    for {set i 0} {$i < $count} {incr i} {lappend all $i}
+    set join [expr {-[dict get $array ringx] - 0.7}]
+    gate_strap $array $all top [expr {$join - 0.1}]
+    gate_strap $array $all bottom [expr {$join - 0.1}]
+    vwire m1 $join [dict get $array bottom] [dict get $array top] 0.23
+    pin $net m1 $join $y
+}
+
 # dummy gate tied in li to its outer column, which the active finger beside
 # it shares, so that gate, drain and source are one net
 proc dummy_gate {array finger side column} {
@@ -244,13 +255,7 @@ snap internal
 
 set tail [mos sky130_fd_pr__nfet_01v8 0 8.0 [finger xtail] [size xtail l] [size xtail nf]]
 set fingers [size xtail nf]
-set all {}
-for {set i 0} {$i < $fingers} {incr i} {lappend all $i}
-set join [expr {-[dict get $tail ringx] - 0.7}]
-gate_strap $tail $all top [expr {$join - 0.1}]
-gate_strap $tail $all bottom [expr {$join - 0.1}]
-vwire m1 $join [dict get $tail bottom] [dict get $tail top] 0.23
-pin NB_MIX m1 $join 8.0
+bias_gates $tail $fingers NB_MIX 8.0
 set drains {}
 set sources {}
 for {set j 0} {$j <= $fingers} {incr j} {
@@ -384,13 +389,7 @@ for {set j 0} {$j <= $count} {incr j} {
         lappend nets [expr {($j - $sink_nf) % 2 ? "LAGTAIL" : "VSSA"}]
     }
 }
-set all {}
-for {set i 0} {$i < $count} {incr i} {lappend all $i}
-set join [expr {-[dict get $sinks ringx] - 0.7}]
-gate_strap $sinks $all top [expr {$join - 0.1}]
-gate_strap $sinks $all bottom [expr {$join - 0.1}]
-vwire m1 $join [dict get $sinks bottom] [dict get $sinks top] 0.23
-pin NB_FB m1 $join 58.0
+bias_gates $sinks $count NB_FB 58.0
 set fol_y [column_strap $sinks [indices $nets FOLP] 3.0 1.0 -9.0]
 column_strap $sinks [indices $nets FOLN] 3.0 1.0 {} 9.0
 set sink_tail_y [column_strap $sinks [indices $nets LAGTAIL] 3.0 1.0]

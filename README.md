@@ -59,7 +59,7 @@ The CI run of commit 2b05965 on a clean clone took 1708 s on eight cores: packag
     make run     # the whole divider at typical: prints ratio, swing and power
     make test    # the measurement code's and the behavioural loop's tests
 
-Both commands install the Python packages they need (numpy and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic. `make run` simulates the schematic core until `make layout` has drawn it.
+Both commands install the Python packages they need (numpy and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic. `make run` draws the core first, because the whole-circuit runs simulate its extraction.
 
     make layout  # build/layout/divider_core.gds from layout/divider_core.tcl
     make seed    # the small-seed run without the kick, at every corner, outside CI
