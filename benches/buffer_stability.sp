@@ -15,7 +15,7 @@ vpreb PREB 0 {vdd-precharge*vdd}
 
 * core, distribution line and replica levels as in the parent, switched rails closed
 xcore VDDA VDDA 0 ENI ENB KP KF NG NG PG PD bias_core
-xpd PD PD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpd PD PD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xrep VDDA VDDA 0 ENI ENB PD NS CMG LOG bias_replica
 
 * buffers
@@ -47,12 +47,12 @@ xloadrfp VRFCM PRE rf_load
 xloadrfn VRFCM PRE rf_load
 cwrfcm VRFCM 0 15f
 
-* vlocm: r_lo to each lo gate, 0.5 pf coupling to the follower output, quad gates
+* vlocm: r_lo to each lo gate, 0.4 pf coupling to the follower output, quad gates
 .subckt lo_load VLOCM PRE PREB VDDA
 xrl VLOCM LO 0 sky130_fd_pr__res_high_po w=0.69 l=5
-xpren LO PRE VLOCM 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep LO PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16
-xcc LO FOL sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xpren LO PRE VLOCM 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep LO PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16
+xcc LO FOL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 rfollower FOL 0 150
 cgate LO 0 68f
 .ends lo_load

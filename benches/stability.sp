@@ -6,9 +6,9 @@ venb ENB 0 0
 vkickp KP 0 {vdd}
 vkickf KF 0 0
 
-* pfet distribution line as in the parent
-xpd PD PD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpdload PD 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* pfet distribution line as in the parent, with the gate load of its l = 1 sources (about 0.6 pf)
+xpd PD PD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xpdload PD 0 sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 
 * bias_core is no listed cell, so the bias schematic is included here
 .include $ROOT/cells/bias.sp

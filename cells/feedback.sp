@@ -28,8 +28,8 @@ xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ 2.9 kohm
 xrln LON VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ matches xrlp
 
 * precharge across r_lo
-xpnp LOP PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmission gate with xppp
-xppp LOP PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2  $ the nfet is weak at 1.35 V
-xpnn LON PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xpnp
-xppn LON PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2  $ matches xppp
+xpnp LOP PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmission gate with xppp, long so that it isolates the coupling capacitors from the vlocm buffer
+xppp LOP PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2  $ the nfet is weak at 1.35 V
+xpnn LON PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xpnp
+xppn LON PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=10.6 ps=21.2  $ matches xppp
 .ends feedback

@@ -21,7 +21,7 @@ Faults
      - serious
      - A constant-gm core in strong inversion lets I R swing from 0.62 to 1.60 of typical, and the stack was budgeted at its easiest corner.
      - Bias core toward weak inversion, stack budgeted at ss_hot.
-     - Headroom table below, at every corner. The core still runs in moderate inversion and the mixer's I_tail R_L spans 0.60 to 1.44 of tt (table below), so the fix is open (``bias-scaling`` in ``signoff/pending``). Band and lock rows are met at ss_hot.
+     - Headroom table below, at every corner. The core still runs in moderate inversion (3.4 uA/um), but with its drains, the distribution and the line references repaired the mixer's I_tail R_L spans 0.81 to 1.25 of tt (bias scaling table below). Band and lock rows are met at every corner on the drawn core.
    * - DR-2
      - serious
      - Crest swings were budgeted too small, so no V_locm kept the RF pair and the quad saturated at ss_cold.
@@ -31,12 +31,12 @@ Faults
      - serious
      - The regeneration gain at 150 mVpp came to about 1.
      - A limiting input buffer and a loop gain set with the behavioural loop.
-     - Regeneration table below; lock_150mv and lock_150mv_mismatch rows. Met at tt, ss_hot and ff_hot; at ss_cold the gain is 1.05 at 2.4 GHz and 150 mVpp does not lock (``signoff/pending``).
+     - Regeneration table below; lock_150mv and lock_150mv_mismatch rows, met at every corner on the drawn core (worst 1.99977, ss_cold).
    * - DR-4
      - serious
      - The references could not charge the coupling nodes at enable, and the wake overran 40 ns at ss_hot.
      - Buffered references, precharge, kick after BIAS_OK, serial budget of 35 ns.
-     - ``wake`` row, met at every corner on the drawn core (35.0 ns at ss_cold, worst of eight phases); stage times below. VLOCM still overshoots during the precharge (``buffer_margin`` and ``bias_startup`` in ``signoff/pending``).
+     - ``wake`` row, met at every corner on the drawn core (33.4 ns at ss_cold, worst of eight phases); stage times below. The bias outputs still settle after 20 ns (``bias_startup`` in ``signoff/pending``).
    * - DR-5
      - serious
      - Power-down pulled every mirror gate low and turned the pfet mirror fully on.
@@ -66,17 +66,17 @@ Faults
      - minor
      - The output buffer's pair on DIV put the pole near 1.4 GHz.
      - Pre-stage of at most 15 fF a side.
-     - The input stage loads DIV with 8.7 to 9.7 fF a side at 1.2 GHz (output buffer block bench). DIV carries 31.7 fF of drawn wiring (extraction of the core). The AC run at ss_hot is not made yet (``div-pole`` in ``signoff/pending``).
+     - The input stage loads DIV with 8.7 to 9.7 fF a side at 1.2 GHz (output buffer block bench). DIV carries 31.7 fF of drawn wiring (extraction of the core). ``load_pole`` bench on the drawn core: the load pole (-45 degrees of DIV's impedance) is at 1.73 GHz at ss_hot (load pole table below).
    * - DR-11
      - minor
      - The third harmonic on DIV can add crossings at 1.8 GHz, ff_hot.
      - Pole placed, third harmonic recorded.
-     - The load pole is now placed at about 0.12 of the output period. The third harmonic at 1.8 GHz, ff_hot is not recorded yet (``div-pole``).
+     - The load pole is now placed at about 0.12 of the output period. ``harmonic`` bench at 1.8 GHz on the drawn core: DIV's third harmonic is 5.4 dB below its fundamental at ff_hot (7.4 dB at tt), and the output divides (ratio 2.0000).
    * - DR-12
      - minor
      - MUTE released on a reference edge can leave a runt first pulse.
      - Retimed release or a note in the datasheet.
-     - ``mute`` bench: the first output cycle after a release 50 ns after EN is 1.998 to 2.003 input periods at tt, ss_hot and ff_hot and 2.026 at ss_cold (``mute_first_cycle`` in ``signoff/pending``). The co-simulated sequencer is not built yet.
+     - ``mute`` bench: the first output cycle after a release 50 ns after EN is 1.996 to 2.000 input periods at every corner on the drawn core (``mute_first_cycle``). The co-simulated sequencer is not built yet.
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.
@@ -86,7 +86,7 @@ Faults
      - serious
      - The kick seeds nothing at one phase of the input, and EN has no fixed phase to the input.
      - The ``wake`` row runs each of eight enable phases of one input period as a run of its own and takes the worst.
-     - Eight phases at ss_cold settle in 34.2 to 35.0 ns on the drawn core.
+     - Eight phases at ss_cold settle in 31.4 to 33.4 ns on the drawn core.
    * - R2-3
      - serious
      - MUTE and READY change on the same edge, so the first output pulse after READY may be short.
@@ -100,28 +100,28 @@ Faults
    * - S1-2
      - serious
      - The bias core runs in moderate inversion and the mirrors lose current: the mixer's I_tail R_L was 0.56 of tt at ss_cold and 1.53 at ff_hot.
-     - Core in weak inversion, tails mirrored at matched drain voltage.
-     - Not fixed: two redesigns (bias_startup attempts 4 and 5) reached 0.73 to 1.33 but slowed the start-up to 39 ns and were not kept. The mechanism is in ``doc/failures.rst`` (tail current follows VDDA) and the table below gives 0.60 to 1.44. Listed as ``bias-scaling``; it is the cause of the ss_cold misses.
+     - Tails mirrored at matched drain voltage (a cascode on each line reference), core and distribution lengthened against VDDA. The core stays in moderate inversion: a core at a quarter of the current density read the same 0.64 of tt at ss_cold in the bias probe.
+     - Bias scaling table below: 0.81 to 1.25 of tt over the corners, 0.93 and 1.06 at tt with 1.62 and 1.98 V. The mechanism and the fix are in ``doc/failures.rst`` (tail current follows VDDA); the start-up cost is bias_startup attempt 6.
    * - S1-3
      - serious
      - V_locm is built up from ground and rises with current, so the quad sat 354 mV in triode at ff_hot.
      - V_locm referred to VDDA.
-     - The core's block bench divides from a 1 mV seed with VLOCM anywhere from VDDA - 0.35 V to VDDA - 0.55 V at every corner, and the bias gives VDDA - 0.45 V (tt), - 0.48 V (ss_cold), - 0.33 V (ss_hot) and - 0.41 V (ff_hot). With the cut I_tail R_L the quad is saturated at the LO crossing and crest at every corner (headroom table). The VDDA-referred replica itself is not built (part of ``bias-scaling``).
+     - The core's block bench divides from a 1 mV seed with VLOCM anywhere from VDDA - 0.35 V to VDDA - 0.55 V at every corner, and the bias gives VDDA - 0.46 V (tt), - 0.40 V (ss_cold), - 0.33 V (ss_hot) and - 0.47 V (ff_hot) (bias probe). The headroom table gives the quad at the LO crossing and crest at every corner. The VLOCM replica is still built up from VSSA, not referred to VDDA.
    * - S1-4
      - serious
      - The charge pushed from the EN edge through MIM capacitors scales with VDDA while the bias lines barely move.
      - A start-up that does not rest on coupled charge.
-     - Not fixed. Crossing runs below: start-up 26.2 ns at tt and 1.62 V against 19.4 ns at 1.98 V. ``bias_startup`` in ``signoff/pending``.
+     - Not fixed; the wake capacitors were resized for the repaired bias (bias_startup attempt 6). Crossing runs below give the start-up at tt with 1.62 and 1.98 V. ``bias_startup`` in ``signoff/pending``.
    * - S1-5
      - serious
      - MUTE was a DC source in every bench.
      - A mute bench from power-down on, released 50 ns after EN.
-     - ``mute`` bench with three project rows (muted output under 20 mVpp, first cycle divided, first cycle within 1 dB). The output buffer was redesigned for it (``doc/failures.rst``). Met at tt, ss_hot and ff_hot; ss_cold misses two rows (``signoff/pending``).
+     - ``mute`` bench with three project rows (muted output under 20 mVpp, first cycle divided, first cycle within 1 dB). The output buffer was redesigned for it (``doc/failures.rst``). Met at every corner on the drawn core; the muted output moves by 13.6 mVpp at ss_cold, the worst corner.
    * - S1-6
      - minor
      - The reference buffers' stability was not shown.
      - A stability bench for each buffer, at rest and during the precharge.
-     - ``buffer_stability`` bench and ``buffer_margin`` row (45 degrees). VICM and VRFCM have 77 to 103 degrees; VLOCM has 65 to 74 at rest but 34 to 37 with the precharge closed (``signoff/pending``).
+     - ``buffer_stability`` bench and ``buffer_margin`` row (45 degrees), met at every corner. VICM and VRFCM have 75 to 135 degrees; VLOCM has 58 to 84 at rest and 49 to 67 with the precharge closed, since the precharge switches were lengthened (``doc/failures.rst``).
    * - S1-7
      - minor
      - The load flip-flop's D was tied low, so nothing showed that the CML levels clock it.
@@ -131,7 +131,7 @@ Faults
      - minor
      - Comments that the netlist contradicted, and too small source areas on multi-finger bias devices.
      - Sizes or comments corrected.
-     - The bias comments were corrected against a tt simulation and the areas of xhdr, xhdrq, xrdy_p, xsense and xcsink fixed. The core's comments were written with this design; the pole capacitors name their value without the drawn wiring.
+     - The bias comments were corrected against a tt simulation, and again for the repaired bias (currents of the replicas, the buffers' sinks and the detector), and the areas of xhdr, xhdrq, xrdy_p, xsense and xcsink fixed. The core's comments were written with this design; the pole capacitors name their value without the drawn wiring.
    * - S1-9
      - minor
      - With one wake file unreadable, per-phase times were printed under the wrong phases.
@@ -146,7 +146,7 @@ Faults
      - serious
      - Every time constant moves with the corners, so the window must be 2.3 to 1 at tt.
      - Three equal-weight poles, a limited RF drive and a regeneration gain near 2.
-     - Behavioural loop table (2.42 to 1 at every scale) and the transistor band table below. On the drawn core 1.8 to 2.6 GHz divides at tt, ss_hot and ff_hot; ss_cold fails at 2.6 GHz for lack of gain, not of window.
+     - Behavioural loop table (2.42 to 1 at every scale) and the transistor band table below. On the drawn core 1.8 to 2.6 GHz divides at every corner (band row, worst 1.99936 at ss_cold and 2.2 GHz).
    * - P2-2
      - serious
      - A passive lag element drops the loop gain below one and needs more current than the followers sink.

@@ -73,7 +73,7 @@ Low loop gain at ss_cold
 
 At ss_cold the whole circuit divides at 1.8 and 2.2 GHz but not at 2.6 GHz, and does not lock at 150 mVpp. The core's block bench with ideal bias lines reproduces this with the lines at 0.5 of their tt current, which is what the bias gives there, and divides over the whole band with the lines at 0.70 of tt, which a weak-inversion core with I R following absolute temperature would give. A larger RF drive (input buffer loads 1.5 and 2 times larger) did not help, so the loss is the core's own I_tail R_L (0.55 of tt).
 
-Fix: open. The bias must keep I_tail R_L within 0.75 to 1.3 of tt (next note).
+Fix: the bias of the next note, which gives the mixer 0.81 of its tt I_tail R_L at ss_cold. The whole circuit on the drawn core then divides over the band and locks at 150, 400 and 1200 mVpp at ss_cold.
 
 Tail current follows VDDA
 -------------------------
@@ -82,14 +82,23 @@ At tt the mixer's I_tail R_L is 0.73, 0.86 and 1.00 V at 1.62, 1.8 and 1.98 V (a
 
 Lengthening xm3 and xm4 to 2 um cut the core's own movement to plus or minus 4 % but left the distribution at plus or minus 10 %. Cascoded line sources and a weak-inversion core (bias_startup attempts 4 and 5) reached 0.73 to 1.33 of tt but slowed the start-up to 39 ns.
 
-Fix: open. The line sources and the core's mirror need drains that do not follow VDDA, with cascode bias that settles as fast as NG.
+A third loss showed only at ss_cold: the line references ran with 0.78 V on their drains while the mixer tail sits at 0.12 V there (operating point of the whole circuit, input static), so the tails carried less than their references. Sweeping the core's inversion level alone (units of 5 and 20 um at L = 0.25 um, R_s retrimmed) left the core at 0.64 of tt at ss_cold in both cases, so moderate inversion was not the cause.
+
+Fix: xm1, xm2 and the copies into PD at L = 0.5 um, xm3 and xm4 at L = 1 um, every pfet source on PD at L = 1 um, and a wide cascode device on each line reference, gated by the line, which holds the reference's drain at 0.09 to 0.19 V like the tails'. In the same probe I_tail R_L is 0.93 and 1.06 of its 1.8 V value at 1.62 and 1.98 V, and 0.81 (ss_cold), 1.15 (ss_hot) and 1.25 (ff_hot) of tt. The larger gates on NG, PG and PD took larger wake capacitors and twice the PD current (four units into a 20 um diode) to keep the start-up near its old times.
 
 Reference buffer margin with the precharge closed
 -------------------------------------------------
 
 The VLOCM buffer's loop has 65 to 74 degrees of phase margin at rest but 34 to 37 degrees while the precharge holds the LO coupling capacitors on its output (``buffer_stability`` bench), which fits its overshoot of 150 mV and more during the precharge.
 
-Fix: open. The buffer needs compensation for that load, or an isolating resistance in the precharge path.
+Fix: precharge switches at L = 0.6 um instead of 0.15 um, widths unchanged, which puts about four times the resistance between the buffer and the coupling capacitors. The VLOCM loop then has 49 to 67 degrees with the precharge closed, and the core's layout keeps its device heights and straps.
+
+Muted output drifting at ss_cold
+--------------------------------
+
+With the bias of attempt 3 the muted output moved by 23.6 mVpp at ss_cold between BIAS_OK and the release, and the first cycle after the release was 1.3 % long (``mute`` bench). OUTN's muted level is set by the output tail in triode, so it follows NB_OUT, which was still settling after BIAS_OK.
+
+A mute switch from OUTN to VSSA instead of to the tail held the muted swing to 6 mV at ss_cold, but made the first cycle 2.3 % long, because OUTN then starts from near 0 V; it was not kept. With the repaired bias the output tail runs at 0.69 of its tt current at ss_cold instead of 0.51, and the ``mute`` bench reads 13.6 mVpp and a first cycle of 1.996 input periods there.
 
 Open LO net from a via with no cut
 ----------------------------------

@@ -11,6 +11,7 @@ from .waveform import (
     HYSTERESIS_FLOOR,
     HYSTERESIS_FRACTION,
     SETTLED_FRACTION,
+    MINIMUM_STEP,
     MeasureError,
     band_entry,
     crossings_and_crests,
@@ -31,6 +32,7 @@ from .waveform import (
     settled_half_swing,
     spread_db,
     time_mean,
+    tone,
     tone_phase,
     tone_ratio,
     wake_cycles,
@@ -416,6 +418,27 @@ def stability(directory, report):
         report.add("loop_gain_db", 20 * np.log10(np.abs(ratio).max()))
 
 
+def harmonic(directory, report):
+    with report.attempt("harmonic.raw"):
+        plot = transient(directory, "harmonic.raw")
+        time = plot["time"]
+        input_signal = differential(plot, "v(inp)", "v(inn)")
+        output = differential(plot, "v(outp)", "v(outn)")
+        output_period = 2 * mean_period(rising_edges(time, input_signal))
+
+        with report.attempt("ratio"):
+            report.add("ratio", divide_ratio(time, output, input_signal))
+
+        # third harmonic of div against its fundamental, over the end of the record
+        with report.attempt("third_db"):
+            divided = differential(plot, "v(xdut.divp)", "v(xdut.divn)")
+            fundamental = abs(tone(time, divided, output_period))
+            if fundamental < MINIMUM_STEP / 10:
+                raise MeasureError(f"div has {1e3 * fundamental:.3g} mV at the output frequency")
+            third = abs(tone(time, divided, output_period / 3, 30))
+            report.add("third_db", 20 * np.log10(max(third, 1e-12) / fundamental))
+
+
 BENCHES = {
     "function": function,
     "divide": divide,
@@ -427,6 +450,7 @@ BENCHES = {
     "powerdown": powerdown,
     "headroom": headroom,
     "regeneration": regeneration,
+    "harmonic": harmonic,
     "startup": startup,
     "stability": stability,
     "buffer_stability": buffer_stability,

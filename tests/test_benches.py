@@ -755,3 +755,36 @@ def test_headroom_without_the_lo(run_measure, tmp_path, kind):
     assert code == 1
     assert "headroom_quad_crossing_mv" not in figures and "headroom_quad_crest_mv" not in figures
     assert "headroom_quad_mv" in figures
+
+
+# harmonic
+
+def harmonic_record(third, divided_amplitude=0.6):
+    time = uniform_time(30e-9)
+    angle = 2 * np.pi * INPUT_FREQUENCY / 2 * time
+    input_wave = 0.4 * np.sin(2 * angle)
+    output = 3.0 * np.sin(angle)
+    divided = divided_amplitude * (np.sin(angle) + third * np.sin(3 * angle + 0.7))
+    vectors = {"time": time}
+    for name, common, values in (
+        ("v(in{})", 1.0, input_wave), ("v(out{})", 1.0, output), ("v(xdut.div{})", 1.2, divided),
+    ):
+        vectors[name.format("p")] = common + values / 2
+        vectors[name.format("n")] = common - values / 2
+    return vectors
+
+
+@pytest.mark.parametrize("third", [0.05, 0.3])
+def test_harmonic_third(run_measure, tmp_path, third):
+    write_transient(tmp_path / "harmonic.raw", harmonic_record(third))
+    code, figures, _ = run_measure("harmonic", tmp_path)
+    assert code == 0
+    assert figures["ratio"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["third_db"] == pytest.approx(20 * np.log10(third), abs=0.05)
+
+
+def test_harmonic_without_div(run_measure, tmp_path):
+    write_transient(tmp_path / "harmonic.raw", harmonic_record(0.1, divided_amplitude=0.0))
+    code, figures, error = run_measure("harmonic", tmp_path)
+    assert code == 1 and "third_db" not in figures
+    assert "output frequency" in error

@@ -29,6 +29,7 @@ An edge is a zero crossing of the differential signal v(p) - v(n), with a hyster
 | startup | startup.raw, ramp.raw | time, v(en), and every bias output as a voltage vector | time_ns, ramp_offset_mv |
 | regeneration | regeneration.raw | time, v(inp), v(inn), v(rfp), v(rfn), v(lop), v(lon), v(divp), v(divn), v(retp), v(retn) | gain, lag_fout_deg, lag_3fout_deg, mixer_lag_deg, mixer_delay_ps |
 | headroom | headroom.raw | time, v(inp), v(inn), v(xdut.xcore.lop), v(xdut.xcore.lon), and vds and vdsat of the tail, RF pair, quad and follower sinks | headroom_tail_mv, headroom_rf_mv, headroom_quad_mv, headroom_sink_mv, headroom_quad_crossing_mv, headroom_quad_crest_mv |
+| harmonic | harmonic.raw | time, v(inp), v(inn), v(outp), v(outn), v(xdut.divp), v(xdut.divn) | ratio, third_db |
 | stability | stability.raw | two AC plots, v(a) and v(b) in the first, i(va) and i(vb) in the second | loop_gain_db |
 
 `ratio` is the mean output period over the mean input period across the last 20 output cycles. When any of those cycles is not divided, the cycle furthest from a ratio of 2 is reported instead. An output whose mean period is within 2% of one input period or shorter is feedthrough, and no ratio is printed for it. `swing_mv` is the mean per-cycle peak-to-peak value of the differential output over the same cycles, and `spread_db` compares the largest and smallest of the three swings. It is printed only when all three amplitudes divide. `power_mw` is the time-weighted mean of v(vdda) times -i(vdda) over the last 20 output cycles, because ngspice gives a delivering source a negative current.
@@ -36,6 +37,8 @@ An edge is a zero crossing of the differential signal v(p) - v(n), with a hyster
 For `residual_mv` the stop of the input is the peak that ends its last half cycle. At least 20 consecutive divided cycles must come before it, and the output peak-to-peak value is then taken from 50 to 80 ns after it. The record must reach that far.
 
 Wake times are counted from EN rising through half its final value. `settle_ns` ends at the start of the first output cycle from which every later cycle is divided and within 1 dB of the mean swing of the last 20 cycles. At least 20 such cycles must close the record. `lock_ns` ends at the first divided cycle, `bias_ready_ns` where BIAS_OK rises through half its final value and `kick_ns` where KICK rises through half its maximum. `locm_ns` ends where the LO common mode, averaged over one output period to remove the loop's own ripple, enters and then stays within 10 mV of its mean over the last 20% of the record. With several phases a figure is printed only when every phase gave it, and then as the largest value. Signoff runs one phase a transient, so a run folder normally holds a single file. The phase is read from the file's name, and a file that cannot be read or carries no number loses only its own phase.
+
+`third_db` is the amplitude of DIV's differential tone at three times the output frequency against its tone at the output frequency, each taken over the end of the record (30 and 10 periods of the tone), in dB. It is printed only when DIV carries at least 1 mV at the output frequency.
 
 In `mute.raw` the release is where MUTE falls through half its starting level after EN. The hold runs from BIAS_OK rising through half its final value to where MUTE last falls through 90% of its level before the release, because the output starts to follow DIV before MUTE is half way down. `muted_swing_mv` is the peak-to-peak value of the differential output over the hold, and `muted_level_mv` its least value. `muted_swing_mv` is printed only when OUTP stays above OUTN by more than the edge hysteresis throughout the hold. The first output cycle runs from the first rising output edge after the release to the next. `first_cycle_ratio` is its length in input periods, and `first_cycle_error_db` compares its peak-to-peak value (`first_cycle_swing_mv`) with the mean of the last 20 cycles. Those 20 cycles must come after the first one and must all be divided.
 
