@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan, and the faults they could show were fixed in the plan. The plan was reviewed twice more: after the first circuit (S1 rows) and after its revision (P2 rows). This table keeps every fault, what was done about it and the test or run that covers it.
 
-Runs named here were made with configuration ``signoff/orrmill.toml`` on the tree of commit a8c77e3 unless a table says otherwise. "Drawn core" means the divider core extracted from its layout (capacitance only) with the other blocks as schematics. "Schematic" means every block as a schematic, with the benches' estimated wire loads.
+Runs named here were made with configuration ``signoff/orrmill.toml``; each table names the commit of its run. "Drawn core" means the divider core extracted from its layout (capacitance only) with the other blocks as schematics. "Schematic" means every block as a schematic, with the benches' estimated wire loads.
 
 Faults
 ------
@@ -26,7 +26,7 @@ Faults
      - serious
      - Crest swings were budgeted too small, so no V_locm kept the RF pair and the quad saturated at ss_cold.
      - RF crest set by the limiter, LO amplitude by C_c against the quad's gates.
-     - Headroom table below at 400 and 1200 mVpp. The quad keeps 280 mV or more above saturation where the LO crosses zero and stays saturated at its crest at every corner. The RF pair is switched, so its on device is in triode at the crest by design.
+     - Headroom table below at 400 and 1200 mVpp. The quad keeps 165 mV or more above saturation where the LO crosses zero and 59 mV or more at its crest at every corner. The RF pair is switched, so its on device is in triode at the crest by design.
    * - DR-3
      - serious
      - The regeneration gain at 150 mVpp came to about 1.
@@ -41,7 +41,7 @@ Faults
      - serious
      - Power-down pulled every mirror gate low and turned the pfet mirror fully on.
      - nfet gates to VSSA, pfet gates to VDDA, start-up disabled by EN, series switches in the reference strings.
-     - ``powerdown`` row at ff_hot, 0.55 uA.
+     - ``powerdown`` row at ff_hot, 0.36 uA.
    * - DR-6
      - serious
      - The sequencer's shortest wait was one reference period, and READY ignored the bias.
@@ -96,7 +96,7 @@ Faults
      - serious
      - The loop divided only on about 30 degrees of parasitic lag, so ss_cold never divided and 4 fF more on DIV lost the state.
      - A lag stage between DIV and the followers and three designed poles of about equal weight (on the drawn core the load pole at about 0.12, the lag stage's input and output poles at about 0.17 and 0.19 of the output period), sized with the behavioural loop.
-     - Regeneration table below (lag from DIV to the LO gates 70 to 115 degrees at f_out); seed run below, which divides at every corner with the kick removed; band and lock rows.
+     - Regeneration table below (lag from DIV to the LO gates 47 to 106 degrees at f_out); seed run below, which divides at every corner with the kick removed; band and lock rows.
    * - S1-2
      - serious
      - The bias core runs in moderate inversion and the mirrors lose current: the mixer's I_tail R_L was 0.56 of tt at ss_cold and 1.53 at ff_hot.
@@ -202,7 +202,7 @@ The behavioural loop (``python3 -m model.loop``, 400 mVpp, 1 mV seed, default pa
 
 The window holds 1.8 to 2.6 GHz at both scales, but only over a narrow range of gain and pole shape: moving one pole alone by 10 % breaks the coverage. The model's parameters are not fitted to the block benches yet.
 
-Divide bench on the drawn core, 400 mVpp, started from enable with the kick:
+Divide bench on the drawn core, 400 mVpp, started from enable with the kick, full run of commit f430836 (2.8 GHz only at tt, for the stretch row):
 
 .. list-table::
    :header-rows: 1
@@ -215,30 +215,30 @@ Divide bench on the drawn core, 400 mVpp, started from enable with the kick:
    * - tt
      - 2.0000
      - 2.0000
-     - 2.0005
-     - 2.0001
-   * - ss_cold
      - 2.0002
-     - 2.0001
-     - 0.98 (no division)
-     - none
+     - 2.0000
+   * - ss_cold
+     - 1.9999
+     - 1.9994
+     - 1.9999
+     - not run
    * - ss_hot
+     - 1.9999
+     - 2.0002
      - 2.0000
-     - 2.0000
-     - 2.0000
-     - 0.81 (no division)
+     - not run
    * - ff_hot
      - 2.0000
      - 2.0000
      - 2.0000
-     - 2.0000
+     - not run
 
-The whole circuit also divides from 1.4 to 3.0 GHz at tt (band_wide) and at 100 mVpp at tt and ff_hot. At ss_cold the loop gain is too low for 2.6 GHz and for 150 mVpp (bias scaling below).
+The whole circuit also divides from 1.4 to 3.0 GHz at tt (band_wide). At ss_cold the ratios sit up to 0.0006 from the limit, because the output period still beats around two input periods at the end of the record (seed run below).
 
 Regeneration
 ------------
 
-Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, schematic (``signoff sim signoff/orrmill.toml regeneration --schematic --at fin=...``). The gain is the returned LO over the test tone at f_out. The lags run from DIV to the returned LO. The mixer's own lag is its RF-to-DIV conversion at f_out, taken against the RF at the mixer's gates, less the 180 degrees of the mixer's inversion.
+Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, schematic, commit f430836 (``signoff sim signoff/orrmill.toml regeneration --schematic --at fin=1.8e9,2.4e9,2.6e9``). The gain is the returned LO over the test tone at f_out. The lags run from DIV to the returned LO. The mixer's own lag is its RF-to-DIV conversion at f_out, taken against the RF at the mixer's gates, less the 180 degrees of the mixer's inversion.
 
 .. list-table::
    :header-rows: 1
@@ -251,83 +251,83 @@ Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, s
      - Mixer lag (deg)
    * - tt
      - 1.8 GHz
-     - 3.03
+     - 2.97
      - 62
-     - 136
+     - 137
      - 38
    * - tt
      - 2.4 GHz
-     - 2.26
+     - 2.21
      - 80
-     - 158
+     - 159
      - 45
    * - tt
      - 2.6 GHz
-     - 2.05
+     - 2.01
      - 85
-     - 163
+     - 164
      - 47
    * - ss_cold
      - 1.8 GHz
-     - 2.09
-     - 77
-     - 156
-     - 48
+     - 2.80
+     - 76
+     - 153
+     - 45
    * - ss_cold
      - 2.4 GHz
-     - 1.42
-     - 96
-     - 174
-     - 58
+     - 1.95
+     - 95
+     - 172
+     - 53
    * - ss_cold
      - 2.6 GHz
-     - 1.25
-     - 102
-     - 179
-     - 61
-   * - ss_hot
-     - 1.8 GHz
-     - 2.38
-     - 81
-     - 159
-     - 47
-   * - ss_hot
-     - 2.4 GHz
-     - 1.60
-     - 100
-     - 176
+     - 1.73
+     - 101
+     - 177
      - 56
    * - ss_hot
+     - 1.8 GHz
+     - 2.53
+     - 81
+     - 158
+     - 47
+   * - ss_hot
+     - 2.4 GHz
+     - 1.71
+     - 100
+     - 176
+     - 55
+   * - ss_hot
      - 2.6 GHz
-     - 1.40
+     - 1.51
      - 106
-     - 181
-     - 58
+     - 180
+     - 57
    * - ff_hot
      - 1.8 GHz
-     - 2.46
-     - 46
-     - 115
-     - 31
+     - 2.36
+     - 47
+     - 117
+     - 32
    * - ff_hot
      - 2.4 GHz
-     - 1.97
-     - 63
-     - 137
-     - 36
+     - 1.88
+     - 64
+     - 139
+     - 38
    * - ff_hot
      - 2.6 GHz
-     - 1.83
-     - 68
-     - 143
-     - 38
+     - 1.74
+     - 69
+     - 146
+     - 40
 
 The deck carries the estimated wire loads of the schematic. The drawn core's own row (``core_return`` in ``signoff/core.toml``, DIV to LO at 1.2 GHz) reads 14 % lower on the extraction than on the schematic, so the drawn loop's gain is about 1.9 at tt and 2.4 GHz.
 
 Headroom
 --------
 
-Drain-source voltage above saturation voltage, the least over the last four input periods, 2.4 GHz, schematic (``headroom`` bench with ``--schematic --at amp=0.4,1.2``). The quad is taken where the LO crosses zero and at its crests, the other devices throughout.
+Drain-source voltage above saturation voltage, the least over the last four input periods, 2.4 GHz, schematic, commit f430836 (``headroom`` bench with ``--schematic --at amp=0.4,1.2``). The quad is taken where the LO crosses zero and at its crests, the other devices throughout.
 
 .. list-table::
    :header-rows: 1
@@ -341,125 +341,175 @@ Drain-source voltage above saturation voltage, the least over the last four inpu
      - Follower sinks
    * - tt
      - 400 mVpp
-     - 85 mV
-     - -13 mV
-     - 688 mV
-     - 320 mV
-     - 48 mV
+     - 63 mV
+     - -1 mV
+     - 704 mV
+     - 356 mV
+     - 97 mV
    * - tt
      - 1200 mVpp
-     - 105 mV
-     - -20 mV
-     - 673 mV
-     - 319 mV
-     - 46 mV
+     - 82 mV
+     - -8 mV
+     - 689 mV
+     - 367 mV
+     - 95 mV
    * - ss_cold
      - 400 mVpp
-     - 43 mV
-     - -13 mV
-     - 945 mV
-     - 776 mV
-     - 309 mV
+     - 41 mV
+     - -29 mV
+     - 747 mV
+     - 493 mV
+     - 102 mV
    * - ss_cold
      - 1200 mVpp
      - 51 mV
-     - -21 mV
-     - 941 mV
-     - 770 mV
-     - 306 mV
+     - -38 mV
+     - 741 mV
+     - 521 mV
+     - 102 mV
    * - ss_hot
      - 400 mVpp
-     - 52 mV
-     - -91 mV
-     - 502 mV
-     - 143 mV
-     - -51 mV
+     - 35 mV
+     - -105 mV
+     - 455 mV
+     - 79 mV
+     - -112 mV
    * - ss_hot
      - 1200 mVpp
-     - 69 mV
-     - -107 mV
-     - 493 mV
-     - 162 mV
-     - -69 mV
+     - 49 mV
+     - -124 mV
+     - 451 mV
+     - 59 mV
+     - -112 mV
    * - ff_hot
      - 400 mVpp
-     - 127 mV
-     - -66 mV
-     - 32 mV
-     - 6 mV
-     - -132 mV
+     - 114 mV
+     - -13 mV
+     - 248 mV
+     - 216 mV
+     - 11 mV
    * - ff_hot
      - 1200 mVpp
-     - 147 mV
-     - -94 mV
-     - -68 mV
-     - -4 mV
-     - -134 mV
+     - 135 mV
+     - -27 mV
+     - 165 mV
+     - 184 mV
+     - 7 mV
 
-The RF pair is switched by the limiter, so its on device is in triode at the crest at every corner. At ff_hot the bias's tail current (1.44 of tt in I R) takes the quad to the edge of saturation at the crossing, and at 1200 mVpp 68 mV into triode. The follower sinks leave saturation at the lag stage's troughs at ss_hot and ff_hot, where they limit the LO swing.
+The RF pair is switched by the limiter, so its on device is in triode at the crest at every corner. With the repaired bias the quad keeps 165 mV or more above saturation at the LO crossing and 59 mV or more at its crests at every corner; with the bias of commit cafdfd1 it went 68 mV into triode at the crossing at ff_hot and 1200 mVpp. The follower sinks leave saturation at the lag stage's troughs at ss_hot (112 mV), where they limit the LO swing, and keep 7 mV at ff_hot.
+
+Load pole
+---------
+
+``load_pole`` bench on the drawn core, commit f430836: 1 A of differential AC current into DIV with the input static and the macro enabled, so that DIV carries R_L, its pole capacitors, the quad's drains, the lag stage's input RC, the output buffer's input stage and the drawn wiring. Its phase reaches -45 degrees at the frequency given below; its magnitude falls slowly from well below that, so its -3 dB point lies about half as high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differential resistance at 10 MHz
+     - -45 degrees
+     - -3 dB
+   * - tt
+     - 673 ohm
+     - 2.39 GHz
+     - 1.24 GHz
+   * - ss_cold
+     - 812 ohm
+     - 1.79 GHz
+     - 0.91 GHz
+   * - ss_hot
+     - 834 ohm
+     - 1.73 GHz
+     - 0.89 GHz
+   * - ff_hot
+     - 514 ohm
+     - 3.47 GHz
+     - 1.89 GHz
+
+``harmonic`` bench on the drawn core at 1.8 GHz and 400 mVpp: DIV's third harmonic is 7.4 dB below its fundamental at tt and 5.4 dB below at ff_hot, and both runs divide (ratio 2.0000).
 
 Bias scaling
 ------------
 
-The mixer's I_tail R_L from an operating-point probe of the bias with a copy of the mixer tail held at 0.3 V and a res_high_po copy of R_L, and the differential RF drive at the mixer's gates from the regeneration runs at 2.4 GHz and 400 mVpp:
+The mixer's I_tail R_L from an operating-point probe of the bias with a copy of the mixer tail held at 0.3 V and a res_high_po copy of R_L, and the differential RF drive at the mixer's gates from the regeneration runs at 2.4 GHz and 400 mVpp (schematic, commit f430836). The probe is not in the repository; its circuit is the ``bias`` cell with those two copies, run at each corner's models.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - I_tail R_L
+     - I_tail R_L, commit cafdfd1
+     - I_tail R_L, commit f430836
      - Against tt
      - RF drive (peak to peak)
    * - tt
      - 0.862 V
+     - 0.856 V
      - 1.00
      - 1.04 V
    * - ss_cold
      - 0.517 V
-     - 0.60
-     - 0.61 V
+     - 0.693 V
+     - 0.81
+     - 0.84 V
    * - ss_hot
      - 0.890 V
-     - 1.03
-     - 0.97 V
+     - 0.983 V
+     - 1.15
+     - 1.07 V
    * - ff_hot
      - 1.238 V
-     - 1.44
-     - 1.37 V
+     - 1.067 V
+     - 1.25
+     - 1.20 V
    * - tt, 1.62 V
      - 0.728 V
-     - 0.84
-     - 
+     - 0.797 V
+     - 0.93
+     -
    * - tt, 1.98 V
      - 1.002 V
-     - 1.16
-     - 
+     - 0.911 V
+     - 1.06
+     -
 
-The plan asks for 0.75 to 1.3 of tt. The cause of the spread is in ``doc/failures.rst`` (tail current follows VDDA), and the fix is open.
+The plan asks for 0.75 to 1.3 of tt. Commit f430836 holds it by drains that do not follow VDDA (the core's nfets at L = 0.5 um, its pfet mirror and every pfet source on PD at L = 1 um) and by a cascode on each line reference, which holds the reference's drain at 0.09 to 0.19 V over the corners, as the tails sit (``doc/failures.rst``, tail current follows VDDA). The core still runs at 3.4 uA/um, and its own current spans 0.71 (ss_cold) to 1.43 (ff_hot) of tt in the same probe; the I_tail R_L spread is narrower because R_L follows the resistor corner of R_s.
 
 Seed run
 --------
 
-``make seed`` applies ``benches/seed.patch`` to a copy: the kick device is removed and a 1 mV differential current step on DIV at 25 ns seeds the loop, in a 100 ns function run (2.4 GHz, 400 mVpp) on the schematic. It runs outside CI.
+``make seed`` applies ``benches/seed.patch`` to a copy: the kick device is removed and a 1 mV differential current step on DIV at 25 ns seeds the loop, in a 100 ns function run (2.4 GHz, 400 mVpp) on the schematic. It runs outside CI. Commit f430836:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Ratio
+     - First divided cycle
+     - Ratio, last 20 cycles
+     - Cycles over the last 30
    * - tt
+     - 16.9 ns
      - 2.0000
+     - 1.9999 to 2.0000
    * - ss_cold
-     - 2.0000
+     - 27.0 ns
+     - 1.9989 (misses 1.999 to 2.001)
+     - 1.980 to 2.027
    * - ss_hot
-     - 1.9988 (still settling at the end of the record)
+     - 22.0 ns
+     - 1.9996
+     - 1.985 to 2.011
    * - ff_hot
+     - 15.2 ns
      - 2.0000
+     - 1.9999 to 2.0000
+
+At tt, ss_hot and ff_hot the loop starts before the seed at 25 ns, from the enable transient itself; at ss_cold it starts 2 ns after the seed. It divides at every corner, but at the slow corners the output period still swings around two input periods 75 ns after the seed, by up to 1.4 % at ss_cold; the mean over the last 40 cycles is 2.0005 there. The same beat, smaller, is left at the end of the function bench with the kick (about 0.35 % at ss_cold, ratio 1.9995). Its mechanism has not been found yet (``slow-corner-beat`` in ``signoff/pending``); with the bias of commit cafdfd1 the seed run read 2.0000 at ss_cold and 1.9988 at ss_hot.
 
 Crossing runs
 -------------
 
-Each block's shortest bench once at the crossings of the specification's ranges, on the schematic, with ``signoff/crossings/crossings.toml`` (outside CI). The function runs were made on commit a8c77e3; the start-up and flip-flop runs on commit f310ac0, whose core differs only in its pole capacitors and lag load, which neither bench depends on.
+Each block's shortest bench once at the crossings of the specification's ranges, on the schematic, with ``signoff/crossings/crossings.toml`` (outside CI), on the tree of commit f430836.
 
 .. list-table::
    :header-rows: 1
@@ -470,35 +520,35 @@ Each block's shortest bench once at the crossings of the specification's ranges,
      - flip-flop ratio
    * - ss, 1.62 V, -40 C, passives nominal
      - 2.0000
-     - 39.5 ns
+     - 41.5 ns
      - 4.000
    * - ff, 1.62 V, 105 C, passives low
      - 2.0000
-     - 19.2 ns
+     - 28.4 ns
      - 4.000
    * - tt, 1.62 V, 27 C
      - 2.0000
-     - 26.2 ns
+     - 32.1 ns
      - 4.000
    * - tt, 1.98 V, 27 C
      - 2.0000
-     - 19.4 ns
+     - 26.7 ns
      - 4.000
    * - ss, 1.62 V, 105 C, passives low
      - 2.0000
-     - 28.2 ns
+     - 32.6 ns
      - 4.000
    * - ff, 1.98 V, 105 C, passives high
-     - 2.0014 (misses 1.999 to 2.001)
-     - 23.8 ns
-     - 4.0003
+     - 1.9993
+     - 35.2 ns
+     - 3.9992
 
-The start-up misses 20 ns at most crossings, as at the locked corners (``bias_startup``). At ff with the passives high the function bench reads 2.0014, just outside its limit; that case is listed in ``signoff/pending``.
+Every function and flip-flop run is within its limits. At ff with the passives high the function bench read 2.0014 with the bias of commit cafdfd1 and reads 1.9993 now, 0.3 of the band's half-width from its lower limit. The start-up misses 20 ns at every crossing, as at the locked corners (``bias_startup``), and is slower than with the bias of commit cafdfd1 (19.2 to 39.5 ns then), most at tt with 1.98 V (26.7 against 19.4 ns).
 
 Wake stages
 -----------
 
-From the ``wake`` bench on the drawn core, eight enable phases each (tt from the full run of commit f310ac0 on the schematic, ss_cold on the drawn core at a8c77e3).
+From the ``wake`` bench on the drawn core, eight enable phases each, full run of commit f430836.
 
 .. list-table::
    :header-rows: 1
@@ -510,22 +560,22 @@ From the ``wake`` bench on the drawn core, eight enable phases each (tt from the
      - Settled
      - LO common mode within 10 mV
    * - tt
-     - 8.2 ns
-     - 11.6 ns
-     - 12.3 to 13.4 ns
-     - 12.3 to 13.4 ns
-     - 17.8 ns
+     - 8.9 ns
+     - 12.3 ns
+     - 10.8 to 14.0 ns
+     - 13.2 to 15.5 ns
+     - 19.5 to 19.6 ns
    * - ss_cold
-     - 20.0 ns
-     - 25.4 ns
-     - 27.3 to 32.5 ns
-     - 34.2 to 35.0 ns
-     - 35.5 to 35.7 ns
+     - 20.9 ns
+     - 26.2 ns
+     - 24.7 to 31.7 ns
+     - 31.5 to 33.4 ns
+     - 37.4 to 37.7 ns
 
 Power-down
 ----------
 
-Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.55 uA at ff_hot.
+Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.36 uA at ff_hot, full run of commit f430836.
 
 Planted faults
 --------------
@@ -540,7 +590,7 @@ Each is a patch in ``tests/faults/`` that signoff applies to a copy of the proje
      - Caught by
    * - ``bias_string_switch.patch``: the gate of the switch that opens the output buffer's gate-bias string in power-down is wired to VDDA
      - ``signoff/orrmill.toml``
-     - ``powerdown`` row, 102 uA at ff_hot against 5 uA (``signoff sim`` on a patched copy)
+     - ``powerdown`` row, 102 uA at ff_hot against 5 uA (full run of commit f430836)
    * - ``layout_lo_via.patch``: the via1 at the start of the LO stack beside the quad is left out
      - ``signoff/core.toml``
      - LVS, with LOP and LON unmatched
