@@ -1,0 +1,133 @@
+import argparse
+import math
+import sys
+import time as clock
+from dataclasses import replace
+
+import numpy as np
+
+from model.loop import REFERENCE_AMPLITUDE, REFERENCE_INPUT, Parameters, _system, drive
+
+STEPS = 200
+SETTLE_PERIODS = 600
+NEWTON_ITERATIONS = 30
+NEWTON_TOLERANCE = 1e-11
+PERTURBATION = 1e-7
+MINIMUM_SWING = 1e-2
+GAINS = (1.6, 1.9, 2.2)
+CORNERS = (50e6, 100e6, 150e6, 300e6, 450e6)
+
+
+class OrbitError(RuntimeError):
+    pass
+
+
+# fixed-step integration in input periods
+
+def advance(derivative, state, start, periods, steps=STEPS):
+    step = 1 / steps
+    for index in range(round(periods * steps)):
+        now = start + index * step
+        k1 = derivative(state, now)
+        k2 = derivative(state + step / 2 * k1, now + step / 2)
+        k3 = derivative(state + step / 2 * k2, now + step / 2)
+        k4 = derivative(state + step * k3, now + step)
+        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state
+
+
+def monodromy(derivative, state, periods, steps=STEPS):
+    # end state and its derivative against the start state, by finite differences
+    end = advance(derivative, state, 0.0, periods, steps)
+    matrix = np.empty((len(state), len(state)))
+    for column in range(len(state)):
+        moved = state.copy()
+        moved[column] += PERTURBATION
+        matrix[:, column] = (advance(derivative, moved, 0.0, periods, steps) - end) / PERTURBATION
+    return end, matrix
+
+
+# the divided orbit of the behavioural loop
+
+def loop_equations(parameters, f_in, amplitude, scale):
+    matrix, forcing, readout = _system(parameters, scale)
+    used = [0, *range(1, 1 + len(parameters.lag_poles))]
+    if parameters.delay:
+        used.append(3)
+    if parameters.coupling_corner:
+        used.append(4)
+    matrix = matrix[np.ix_(used, used)] / f_in
+    forcing = forcing / f_in
+    readout = readout[used]
+
+    def derivative(state, phase):
+        slope = matrix @ state
+        slope[0] += forcing * drive(parameters, amplitude, math.cos(2 * math.pi * phase)) * math.tanh(readout @ state)
+        return slope
+
+    return derivative, len(used)
+
+
+def multipliers(parameters, f_in=REFERENCE_INPUT, amplitude=REFERENCE_AMPLITUDE, scale=1.0, seed=1e-3):
+    """Floquet multipliers of the divided orbit, largest first.
+
+    The orbit is found by running from a seed and then by Newton shooting over two
+    input periods, so an orbit that the run leaves (a beat) is still found."""
+    derivative, size = loop_equations(parameters, f_in, amplitude, scale)
+    state = np.zeros(size)
+    state[0] = seed
+    state = advance(derivative, state, 0.0, SETTLE_PERIODS)
+    for _ in range(NEWTON_ITERATIONS):
+        end, matrix = monodromy(derivative, state, 2)
+        error = end - state
+        if np.linalg.norm(error) < NEWTON_TOLERANCE:
+            break
+        state = state - np.linalg.solve(matrix - np.eye(size), error)
+    else:
+        raise OrbitError("no orbit of two input periods")
+    swing = np.ptp([advance(derivative, state, 0.0, fraction)[0] for fraction in np.arange(0, 2, 0.05)])
+    if swing < MINIMUM_SWING:
+        raise OrbitError(f"the orbit is at rest ({swing:.1e} V on DIV)")
+    values = np.linalg.eigvals(matrix)
+    return values[np.argsort(-np.abs(values))]
+
+
+def beat_frequency(multiplier, f_in=REFERENCE_INPUT):
+    # a multiplier's angle is its turn per output period
+    return abs(np.angle(multiplier)) / (2 * math.pi) * f_in / 2
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m model.stability",
+        description="Largest Floquet multiplier of the behavioural loop's divided orbit, "
+                    "against the regeneration gain and the coupling corner.",
+    )
+    parser.add_argument("--input", type=float, default=REFERENCE_INPUT, help="input frequency in Hz (default 2.4e9)")
+    parser.add_argument("--amplitude", type=float, default=REFERENCE_AMPLITUDE, help="input amplitude in Vpp (default 0.4)")
+    parser.add_argument("--scale", type=float, default=1.0, help="scale of every time constant (default 1)")
+    arguments = parser.parse_args(argv)
+
+    started = clock.perf_counter()
+    print(f"input {arguments.input / 1e9:.2f} GHz, {1e3 * arguments.amplitude:.0f} mVpp, scale {arguments.scale:.2f}")
+    print("largest multiplier and its beat, against L (rows) and the coupling corner (columns)")
+    print(f"{'L':>4} " + " ".join(f"{corner / 1e6:>5.0f} MHz      " for corner in CORNERS))
+    for gain in GAINS:
+        cells = []
+        for corner in CORNERS:
+            parameters = replace(Parameters(), gain=gain, coupling_corner=corner)
+            try:
+                largest = multipliers(parameters, arguments.input, arguments.amplitude, arguments.scale)[0]
+            except OrbitError:
+                cells.append("no orbit")
+                continue
+            cells.append(f"{abs(largest):5.2f} {beat_frequency(largest, arguments.input) / 1e6:4.0f} MHz")
+        print(f"{gain:4.1f} " + " ".join(f"{cell:15}" for cell in cells))
+    print(f"took {clock.perf_counter() - started:.0f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
