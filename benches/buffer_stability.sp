@@ -21,7 +21,8 @@ xrep VDDA VDDA 0 ENI ENB PD NS CMG LOG bias_replica
 * buffers
 xic VDDA VDDA VDDA 0 ENI ENB KF CMG NS PD VICM B_VICM A_VICM reference_buffer_loop
 xrf VDDA VDDA VDDA 0 ENI ENB KF CMG NS PD VRFCM B_VRFCM A_VRFCM reference_buffer_loop
-xlo VDDA VDDA VDDA 0 ENI ENB KF LOG NS PD VLOCM B_VLOCM A_VLOCM reference_buffer_loop
+xlo VDDA VDDA VDDA 0 ENI ENB KF LOG NS PD VLOCM_DRIVE B_VLOCM A_VLOCM reference_buffer_loop
+xlo_iso VLOCM_DRIVE VLOCM 0 sky130_fd_pr__res_high_po w=0.69 l=2
 
 * vicm: r_b to each pin, 1 pf coupling to the 50 ohm source, pair gates
 .subckt pin_load VICM PRE
