@@ -21,8 +21,7 @@ xrep VDDA VDDA 0 ENI ENB PD NS CMG LOG bias_replica
 * buffers
 xic VDDA VDDA VDDA 0 ENI ENB KF CMG NS PD VICM B_VICM A_VICM reference_buffer_loop
 xrf VDDA VDDA VDDA 0 ENI ENB KF CMG NS PD VRFCM B_VRFCM A_VRFCM reference_buffer_loop
-xlo VDDA VDDA VDDA 0 ENI ENB KF LOG NS PD VLOCM_DRIVE B_VLOCM A_VLOCM reference_buffer_loop
-xlo_iso VLOCM_DRIVE VLOCM 0 sky130_fd_pr__res_high_po w=0.69 l=2
+xlo VDDA VDDA VDDA 0 ENI ENB KF LOG NS PD VLOCM B_VLOCM A_VLOCM reference_buffer_loop
 
 * vicm: r_b to each pin, 1 pf coupling to the 50 ohm source, pair gates
 .subckt pin_load VICM PRE
@@ -50,7 +49,7 @@ cwrfcm VRFCM 0 15f
 
 * vlocm: r_lo to each lo gate, 0.4 pf coupling to the follower output, quad gates
 .subckt lo_load VLOCM PRE PREB VDDA
-xrl VLOCM LO 0 sky130_fd_pr__res_high_po w=1.41 l=4.4
+xrl VLOCM LO 0 sky130_fd_pr__res_high_po w=0.69 l=5
 xpren LO PRE VLOCM 0 sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprep LO PREB VLOCM VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=10.58 ps=21.16
 xcc LO FOL sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -138,8 +138,7 @@ xrep VDDA VDDP VSSA ENI ENB PD NS CMG LOG bias_replica
 * reference buffers
 xic VDDA VDDP VDDQ VSSA ENI ENB KF CMG NS PD VICM reference_buffer
 xrf VDDA VDDP VDDQ VSSA ENI ENB KF CMG NS PD VRFCM reference_buffer
-xlo VDDA VDDP VDDQ VSSA ENI ENB KF LOG NS PD VLOCM_DRIVE reference_buffer
-xlo_iso VLOCM_DRIVE VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=2 $ 1.5 kohm, keeps the coupling capacitors off the vlocm loop below the 300 mhz corner
+xlo VDDA VDDP VDDQ VSSA ENI ENB KF LOG NS PD VLOCM reference_buffer
 
 * vlocm ready, within about 45 mv of its replica
 xrdy_p RDY LOG VLOCM VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ four replica fingers, 10 ua when settled

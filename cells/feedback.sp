@@ -24,8 +24,10 @@ xsn FOLN NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=62.5 l=0.5 nf=5 ad=10.9 as=10.9 
 * coupling to the lo gates
 xccp FOLP LOP sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, sets the loop gain against the quad gates
 xccn FOLN LON sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ matches xccp
-xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=1.41 l=4.4  $ 1.3 kohm, a coupling corner near 300 MHz damps the slow offset mode
-xrln LON VLOCM VSSA sky130_fd_pr__res_high_po w=1.41 l=4.4  $ matches xrlp
+xrlp LOP VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ 2.9 kohm, the common-mode load that the vlocm buffer sees
+xrln LON VLOCM VSSA sky130_fd_pr__res_high_po w=0.69 l=5  $ matches xrlp
+xrdp LOP LOMID VSSA sky130_fd_pr__res_high_po w=0.69 l=3.84  $ 2.33 kohm, with xrlp 1.29 kohm a side to the differential signal, a coupling corner near 310 MHz
+xrdn LON LOMID VSSA sky130_fd_pr__res_high_po w=0.69 l=3.84  $ matches xrdp
 
 * precharge across r_lo
 xpnp LOP PRE VLOCM VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ transmission gate with xppp, long so that it isolates the coupling capacitors from the vlocm buffer

@@ -494,6 +494,9 @@ proc cap_place {device s edge bottom strip} {
 }
 
 set ground_x 11.8
+set mid_x 29.0
+set mid_centre 10.0
+set mid_y -0.4
 set supply_x 35.6
 set folded_x 36.8
 set column_x 15.0
@@ -620,11 +623,24 @@ foreach s {-1 1} side {P N} {
     hwire m2 $ground [expr {$column - $s * 0.5}] [expr {$s * $ground_x}] 0.5
     via via2 [expr {$s * $ground_x}] $ground
 
+    # differential half of the coupling resistance: LO to the mid net, in the free corner below the switches
+    set rd_x [expr {$s * $mid_x}]
+    resistor xrd$lower $rd_x $mid_centre
+    set rd_top [head xrd$lower $mid_centre top]
+    stack $rd_x $rd_top 1 3 $s
+    vwire m3 $rd_x $rd_top $lo_strap 0.6
+    via via3 $rd_x $lo_strap
+    hwire m4 $lo_strap $strip $rd_x 0.6
+    set rd_bottom [head xrd$lower $mid_centre bottom]
+    via via1 $rd_x $rd_bottom
+    vwire m2 $rd_x $mid_y $rd_bottom 0.5
+
     # supply trunks
     vwire m3 [expr {$s * $ground_x}] 2.0 56.0 0.8
     vwire m3 $supply $well $rail_y 0.8
 }
 
+hwire m2 $mid_y [expr {-$mid_x}] $mid_x 0.5
 hwire m2 0.4 -13.3 13.3 0.4
 hwire m2 1.0 -23.5 23.5 0.4
 hwire m2 1.6 -15.0 15.0 0.4
