@@ -26,17 +26,17 @@ Faults
      - serious
      - Crest swings were budgeted too small, so no V_locm kept the RF pair and the quad saturated at ss_cold.
      - RF crest set by the limiter, LO amplitude by C_c against the quad's gates.
-     - Headroom table below at 400 and 1200 mVpp. The quad keeps 165 mV or more above saturation where the LO crosses zero and 59 mV or more at its crest at every corner. The RF pair is switched, so its on device is in triode at the crest by design.
+     - Headroom table below at 400 and 1200 mVpp. The quad keeps 8 mV or more above saturation where the LO crosses zero (least at ff_hot and 1200 mVpp) and 149 mV or more at its crest at every corner. The RF pair is switched, so its on device is in triode at the crest by design.
    * - DR-3
      - serious
      - The regeneration gain at 150 mVpp came to about 1.
      - A limiting input buffer and a loop gain set with the behavioural loop.
-     - Regeneration table below; lock_150mv and lock_150mv_mismatch rows, met at every corner on the drawn core (worst 1.99977, ss_cold).
+     - Regeneration table below; lock_150mv and lock_150mv_mismatch rows, met at every corner on the drawn core (worst 1.99998, ss_hot).
    * - DR-4
      - serious
      - The references could not charge the coupling nodes at enable, and the wake overran 40 ns at ss_hot.
      - Buffered references, precharge, kick after BIAS_OK, serial budget of 35 ns.
-     - ``wake`` row, met at every corner on the drawn core (33.4 ns at ss_cold, worst of eight phases); stage times below. The bias outputs still settle after 20 ns (``bias_startup`` in ``signoff/pending``).
+     - ``wake`` row, met at every corner on the drawn core (31.9 ns at ss_cold, worst of eight phases); stage times below. The bias outputs still settle after 20 ns (``bias_startup`` in ``signoff/pending``).
    * - DR-5
      - serious
      - Power-down pulled every mirror gate low and turned the pfet mirror fully on.
@@ -66,7 +66,7 @@ Faults
      - minor
      - The output buffer's pair on DIV put the pole near 1.4 GHz.
      - Pre-stage of at most 15 fF a side.
-     - The input stage loads DIV with 8.7 to 9.7 fF a side at 1.2 GHz (output buffer block bench). DIV carries 31.7 fF of drawn wiring (extraction of the core). ``load_pole`` bench on the drawn core: the load pole (-45 degrees of DIV's impedance) is at 1.73 GHz at ss_hot (load pole table below).
+     - The input stage loads DIV with 8.7 to 9.7 fF a side at 1.2 GHz (output buffer block bench). DIV carries 30.7 fF of drawn wiring (extraction of the core at commit 1fc321b). ``load_pole`` bench on the drawn core: the load pole (-45 degrees of DIV's impedance) is at 1.73 GHz at ss_hot (load pole table below).
    * - DR-11
      - minor
      - The third harmonic on DIV can add crossings at 1.8 GHz, ff_hot.
@@ -76,7 +76,7 @@ Faults
      - minor
      - MUTE released on a reference edge can leave a runt first pulse.
      - Retimed release or a note in the datasheet.
-     - ``mute`` bench: the first output cycle after a release 50 ns after EN is 1.996 to 2.000 input periods at every corner on the drawn core (``mute_first_cycle``). The co-simulated sequencer is not built yet.
+     - ``mute`` bench, release 50 ns after EN, drawn core, commit 1fc321b: the first output cycle is 1.9996 (tt), 2.0227 (ss_cold), 2.0336 (ss_hot) and 1.9999 (ff_hot) input periods against 1.98 to 2.02 (``mute_first_cycle``, in ``signoff/pending``). A release that falls within about 400 ps before an output edge distorts that edge; at ss_cold one of eight release phases misses (``doc/failures.rst``). Neither a retimed release nor the co-simulated sequencer is built yet.
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.
@@ -86,7 +86,7 @@ Faults
      - serious
      - The kick seeds nothing at one phase of the input, and EN has no fixed phase to the input.
      - The ``wake`` row runs each of eight enable phases of one input period as a run of its own and takes the worst.
-     - Eight phases at ss_cold settle in 31.4 to 33.4 ns on the drawn core.
+     - Eight phases at ss_cold settle in 29.1 to 31.9 ns on the drawn core.
    * - R2-3
      - serious
      - MUTE and READY change on the same edge, so the first output pulse after READY may be short.
@@ -96,7 +96,7 @@ Faults
      - serious
      - The loop divided only on about 30 degrees of parasitic lag, so ss_cold never divided and 4 fF more on DIV lost the state.
      - A lag stage between DIV and the followers and three designed poles of about equal weight (on the drawn core the load pole at about 0.12, the lag stage's input and output poles at about 0.17 and 0.19 of the output period), sized with the behavioural loop.
-     - Regeneration table below (lag from DIV to the LO gates 47 to 106 degrees at f_out); seed run below, which divides at every corner with the kick removed; band and lock rows.
+     - Regeneration table below (lag from DIV to the LO gates 38 to 101 degrees at f_out); seed run below, which divides at every corner with the kick removed; band and lock rows.
    * - S1-2
      - serious
      - The bias core runs in moderate inversion and the mirrors lose current: the mixer's I_tail R_L was 0.56 of tt at ss_cold and 1.53 at ff_hot.
@@ -116,7 +116,7 @@ Faults
      - serious
      - MUTE was a DC source in every bench.
      - A mute bench from power-down on, released 50 ns after EN.
-     - ``mute`` bench with three project rows (muted output under 20 mVpp, first cycle divided, first cycle within 1 dB). The output buffer was redesigned for it (``doc/failures.rst``). Met at every corner on the drawn core; the muted output moves by 13.6 mVpp at ss_cold, the worst corner.
+     - ``mute`` bench with three project rows (muted output under 20 mVpp, first cycle divided, first cycle within 1 dB). The output buffer was redesigned for it (``doc/failures.rst``). The muted output and the first cycle's swing are met at every corner on the drawn core; the muted output moves by 13.2 mVpp at ss_cold, the worst corner. The first cycle's length misses at ss_cold and ss_hot (next row, DR-12).
    * - S1-6
      - minor
      - The reference buffers' stability was not shown.
@@ -146,7 +146,7 @@ Faults
      - serious
      - Every time constant moves with the corners, so the window must be 2.3 to 1 at tt.
      - Three equal-weight poles, a limited RF drive and a regeneration gain near 2.
-     - Behavioural loop table (2.42 to 1 at every scale) and the transistor band table below. On the drawn core 1.8 to 2.6 GHz divides at every corner (band row, worst 1.99936 at ss_cold and 2.2 GHz).
+     - Behavioural loop table (2.42 to 1 at every scale) and the transistor band table below. On the drawn core 1.8 to 2.6 GHz divides at every corner (band row, worst 2.00006 at ss_cold and 2.2 GHz, full run of commit 1fc321b).
    * - P2-2
      - serious
      - A passive lag element drops the loop gain below one and needs more current than the followers sink.
@@ -173,6 +173,8 @@ Loop design
 -----------
 
 A loop whose only dynamics are one real pole cannot divide, and the first circuit divided only on its parasitic lag. The loop now has three designed poles of about equal weight: the mixer's load pole (R_L with a MIM capacitor to VDDA), the lag stage's input pole (a 1 kohm series resistor into the pair's gate with a MIM capacitor) and its output pole (the lag stage's load with a MIM capacitor). The lag stage's gain makes up what the poles take, and the regeneration gain is held near 2, because the behavioural loop loses part of its window to a parasitic state above about 2 and its upper edge below about 1.8. The RF port is driven by the limiting input buffer, because a linear drive carries the input amplitude into the loop gain.
+
+The lag stage and the followers are DC coupled, so the loop also carries a slow differential offset: an offset on the LO gates moves the quad's switching instants against the RF current and returns as an offset on DIV. The coupling high-pass (C_c with R_lo to VLOCM) closes that slow loop, and with its corner near 140 MHz it beat the output period at ss_cold (``doc/failures.rst``, slow beat of the output period). The corner now sits near 310 MHz (R_lo of 1.3 kohm). In the behavioural loop the divided orbit's largest Floquet multiplier is then 0.75 at L = 1.9 and 0.89 at L = 2.2, against 1.22 and 1.44 with a 100 MHz corner (``python3 -m model.stability``, table in ``model/README.md``).
 
 The behavioural loop (``python3 -m model.loop``, 400 mVpp, 1 mV seed, default parameters: load pole and two lag poles at 0.16 of the 833 ps output period, L of 1.9, limited drive, 75 MHz coupling corner) gives this window with every time constant scaled as at the hot corners:
 
@@ -202,7 +204,7 @@ The behavioural loop (``python3 -m model.loop``, 400 mVpp, 1 mV seed, default pa
 
 The window holds 1.8 to 2.6 GHz at both scales, but only over a narrow range of gain and pole shape: moving one pole alone by 10 % breaks the coverage. The model's parameters are not fitted to the block benches yet.
 
-Divide bench on the drawn core, 400 mVpp, started from enable with the kick, full run of commit f430836 (2.8 GHz only at tt, for the stretch row):
+Divide bench on the drawn core, 400 mVpp, started from enable with the kick, full run of commit 1fc321b (2.8 GHz only at tt, for the stretch row):
 
 .. list-table::
    :header-rows: 1
@@ -215,16 +217,16 @@ Divide bench on the drawn core, 400 mVpp, started from enable with the kick, ful
    * - tt
      - 2.0000
      - 2.0000
-     - 2.0002
+     - 2.0000
      - 2.0000
    * - ss_cold
-     - 1.9999
-     - 1.9994
-     - 1.9999
+     - 2.0000
+     - 2.0001
+     - 2.0000
      - not run
    * - ss_hot
-     - 1.9999
-     - 2.0002
+     - 2.0000
+     - 2.0000
      - 2.0000
      - not run
    * - ff_hot
@@ -233,12 +235,12 @@ Divide bench on the drawn core, 400 mVpp, started from enable with the kick, ful
      - 2.0000
      - not run
 
-The whole circuit also divides from 1.4 to 3.0 GHz at tt (band_wide). At ss_cold the ratios sit up to 0.0006 from the limit, because the output period still beats around two input periods at the end of the record (seed run below).
+The whole circuit also divides from 1.4 to 3.0 GHz at tt (band_wide). At commit f430836, before the coupling corner was raised, the ss_cold ratios sat up to 0.0006 from the limit, because the output period still beat around two input periods at the end of the record (seed run below); the worst point now reads 2.00006.
 
 Regeneration
 ------------
 
-Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, schematic, commit f430836 (``signoff sim signoff/orrmill.toml regeneration --schematic --at fin=1.8e9,2.4e9,2.6e9``). The gain is the returned LO over the test tone at f_out. The lags run from DIV to the returned LO. The mixer's own lag is its RF-to-DIV conversion at f_out, taken against the RF at the mixer's gates, less the 180 degrees of the mixer's inversion.
+Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, schematic, commit 1fc321b (``signoff sim signoff/orrmill.toml regeneration --schematic --at fin=1.8e9,2.4e9,2.6e9``). The gain is the returned LO over the test tone at f_out. The lags run from DIV to the returned LO. The mixer's own lag is its RF-to-DIV conversion at f_out, taken against the RF at the mixer's gates, less the 180 degrees of the mixer's inversion.
 
 .. list-table::
    :header-rows: 1
@@ -251,83 +253,83 @@ Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, s
      - Mixer lag (deg)
    * - tt
      - 1.8 GHz
-     - 2.97
-     - 62
-     - 137
+     - 2.77
+     - 55
+     - 134
      - 38
    * - tt
      - 2.4 GHz
-     - 2.21
-     - 80
-     - 159
+     - 2.09
+     - 74
+     - 155
      - 45
    * - tt
      - 2.6 GHz
-     - 2.01
-     - 85
-     - 164
+     - 1.90
+     - 80
+     - 161
      - 47
    * - ss_cold
      - 1.8 GHz
-     - 2.80
-     - 76
-     - 153
+     - 2.63
+     - 70
+     - 150
      - 45
    * - ss_cold
      - 2.4 GHz
-     - 1.95
-     - 95
-     - 172
+     - 1.84
+     - 90
+     - 169
      - 53
    * - ss_cold
      - 2.6 GHz
-     - 1.73
-     - 101
-     - 177
+     - 1.64
+     - 96
+     - 174
      - 56
    * - ss_hot
      - 1.8 GHz
-     - 2.53
-     - 81
-     - 158
+     - 2.38
+     - 75
+     - 155
      - 47
    * - ss_hot
      - 2.4 GHz
-     - 1.71
-     - 100
-     - 176
+     - 1.62
+     - 95
+     - 173
      - 55
    * - ss_hot
      - 2.6 GHz
-     - 1.51
-     - 106
-     - 180
+     - 1.43
+     - 101
+     - 177
      - 57
    * - ff_hot
      - 1.8 GHz
-     - 2.36
-     - 47
-     - 117
+     - 2.18
+     - 38
+     - 113
      - 32
    * - ff_hot
      - 2.4 GHz
-     - 1.88
-     - 64
-     - 139
+     - 1.77
+     - 57
+     - 136
      - 38
    * - ff_hot
      - 2.6 GHz
-     - 1.74
-     - 69
-     - 146
+     - 1.64
+     - 62
+     - 142
      - 40
 
-The deck carries the estimated wire loads of the schematic. The drawn core's own row (``core_return`` in ``signoff/core.toml``, DIV to LO at 1.2 GHz) reads 14 % lower on the extraction than on the schematic, so the drawn loop's gain is about 1.9 at tt and 2.4 GHz.
+The deck carries the estimated wire loads of the schematic. The drawn core's own row (``core_return`` in ``signoff/core.toml``, DIV to LO at 1.2 GHz) reads 1.27 on the extraction and 1.46 on the schematic at tt (commit 1fc321b), 13 % lower, so the drawn loop's gain is about 1.8 at tt and 2.4 GHz.
 
 Headroom
 --------
 
-Drain-source voltage above saturation voltage, the least over the last four input periods, 2.4 GHz, schematic, commit f430836 (``headroom`` bench with ``--schematic --at amp=0.4,1.2``). The quad is taken where the LO crosses zero and at its crests, the other devices throughout.
+Drain-source voltage above saturation voltage, the least over the last four input periods, 2.4 GHz, schematic, commit 1fc321b (``headroom`` bench with ``--schematic --at amp=0.4,1.2``). The quad is taken where the LO crosses zero and at its crests, the other devices throughout.
 
 .. list-table::
    :header-rows: 1
@@ -341,62 +343,62 @@ Drain-source voltage above saturation voltage, the least over the last four inpu
      - Follower sinks
    * - tt
      - 400 mVpp
-     - 63 mV
-     - -1 mV
-     - 704 mV
-     - 356 mV
-     - 97 mV
+     - 62 mV
+     - 2 mV
+     - 700 mV
+     - 449 mV
+     - 116 mV
    * - tt
      - 1200 mVpp
-     - 82 mV
-     - -8 mV
-     - 689 mV
-     - 367 mV
-     - 95 mV
-   * - ss_cold
-     - 400 mVpp
-     - 41 mV
-     - -29 mV
-     - 747 mV
-     - 493 mV
-     - 102 mV
-   * - ss_cold
-     - 1200 mVpp
-     - 51 mV
-     - -38 mV
-     - 741 mV
-     - 521 mV
-     - 102 mV
-   * - ss_hot
-     - 400 mVpp
-     - 35 mV
-     - -105 mV
-     - 455 mV
-     - 79 mV
-     - -112 mV
-   * - ss_hot
-     - 1200 mVpp
-     - 49 mV
-     - -124 mV
-     - 451 mV
-     - 59 mV
-     - -112 mV
-   * - ff_hot
-     - 400 mVpp
+     - 81 mV
+     - -5 mV
+     - 686 mV
+     - 440 mV
      - 114 mV
-     - -13 mV
-     - 248 mV
-     - 216 mV
-     - 11 mV
+   * - ss_cold
+     - 400 mVpp
+     - 44 mV
+     - -24 mV
+     - 794 mV
+     - 545 mV
+     - 155 mV
+   * - ss_cold
+     - 1200 mVpp
+     - 55 mV
+     - -31 mV
+     - 788 mV
+     - 554 mV
+     - 155 mV
+   * - ss_hot
+     - 400 mVpp
+     - 39 mV
+     - -105 mV
+     - 461 mV
+     - 151 mV
+     - -66 mV
+   * - ss_hot
+     - 1200 mVpp
+     - 56 mV
+     - -122 mV
+     - 452 mV
+     - 149 mV
+     - -66 mV
+   * - ff_hot
+     - 400 mVpp
+     - 116 mV
+     - -16 mV
+     - 107 mV
+     - 202 mV
+     - 38 mV
    * - ff_hot
      - 1200 mVpp
-     - 135 mV
-     - -27 mV
-     - 165 mV
-     - 184 mV
-     - 7 mV
+     - 136 mV
+     - -32 mV
+     - 8 mV
+     - 192 mV
+     - 34 mV
 
-The RF pair is switched by the limiter, so its on device is in triode at the crest at every corner. With the repaired bias the quad keeps 165 mV or more above saturation at the LO crossing and 59 mV or more at its crests at every corner; with the bias of commit cafdfd1 it went 68 mV into triode at the crossing at ff_hot and 1200 mVpp. The follower sinks leave saturation at the lag stage's troughs at ss_hot (112 mV), where they limit the LO swing, and keep 7 mV at ff_hot.
+The RF pair is switched by the limiter, so its on device is in triode at the crest at every corner. The quad keeps 8 mV or more above saturation at the LO crossing and 149 mV or more at its crests at every corner. The crossing margin is least at ff_hot and 1200 mVpp; it was 165 mV there at commit f430836, before the coupling corner was raised, which moves the LO's zero crossing against DIV, and with the bias of commit cafdfd1 the quad went 68 mV into triode there. The follower sinks leave saturation at the lag stage's troughs at ss_hot (66 mV), where they limit the LO swing, and keep 34 mV at ff_hot.
 
 Load pole
 ---------
@@ -478,7 +480,7 @@ The plan asks for 0.75 to 1.3 of tt. Commit f430836 holds it by drains that do n
 Seed run
 --------
 
-``make seed`` applies ``benches/seed.patch`` to a copy: the kick device is removed and a 1 mV differential current step on DIV at 25 ns seeds the loop, in a 100 ns function run (2.4 GHz, 400 mVpp) on the schematic. It runs outside CI. Commit f430836:
+``make seed`` applies ``benches/seed.patch`` to a copy: the kick device is removed and a 1 mV differential current step on DIV at 25 ns seeds the loop, in a 100 ns function run (2.4 GHz, 400 mVpp) on the schematic. It runs outside CI. Commit 1fc321b:
 
 .. list-table::
    :header-rows: 1
@@ -488,28 +490,28 @@ Seed run
      - Ratio, last 20 cycles
      - Cycles over the last 30
    * - tt
-     - 16.9 ns
+     - 21.1 ns
      - 2.0000
-     - 1.9999 to 2.0000
+     - 1.9999 to 2.0001
    * - ss_cold
-     - 27.0 ns
-     - 1.9989 (misses 1.999 to 2.001)
-     - 1.980 to 2.027
-   * - ss_hot
-     - 22.0 ns
-     - 1.9996
-     - 1.985 to 2.011
-   * - ff_hot
-     - 15.2 ns
+     - 27.8 ns
      - 2.0000
-     - 1.9999 to 2.0000
+     - 1.9999 to 2.0001
+   * - ss_hot
+     - 25.3 ns
+     - 2.0000
+     - 1.9995 to 2.0003
+   * - ff_hot
+     - 24.8 ns
+     - 2.0000
+     - 2.0000 to 2.0000
 
-At tt, ss_hot and ff_hot the loop starts before the seed at 25 ns, from the enable transient itself; at ss_cold it starts 2 ns after the seed. It divides at every corner, but at the slow corners the output period still swings around two input periods 75 ns after the seed, by up to 1.4 % at ss_cold; the mean over the last 40 cycles is 2.0005 there. The same beat, smaller, is left at the end of the function bench with the kick (about 0.35 % at ss_cold, ratio 1.9995). Its mechanism has not been found yet (``slow-corner-beat`` in ``signoff/pending``); with the bias of commit cafdfd1 the seed run read 2.0000 at ss_cold and 1.9988 at ss_hot.
+At tt the loop starts before the seed at 25 ns, from the enable transient itself; at the other corners it starts within 3 ns of the seed. At commit f430836, with the coupling corner near 140 MHz, the output period at ss_cold still swung by up to 1.4 % around two input periods 75 ns after the seed and the ratio over the last 20 cycles was 1.9989. That beat was the slow offset mode of ``doc/failures.rst``; with the 310 MHz corner the cycles at every corner sit within 0.0005 of two input periods.
 
 Crossing runs
 -------------
 
-Each block's shortest bench once at the crossings of the specification's ranges, on the schematic, with ``signoff/crossings/crossings.toml`` (outside CI), on the tree of commit f430836.
+Each block's shortest bench once at the crossings of the specification's ranges, on the schematic, with ``signoff/crossings/crossings.toml`` (outside CI), on the tree of commit 1fc321b.
 
 .. list-table::
    :header-rows: 1
@@ -539,16 +541,16 @@ Each block's shortest bench once at the crossings of the specification's ranges,
      - 32.6 ns
      - 4.000
    * - ff, 1.98 V, 105 C, passives high
-     - 1.9993
+     - 2.0000
      - 35.2 ns
-     - 3.9992
+     - 4.000
 
-Every function and flip-flop run is within its limits. At ff with the passives high the function bench read 2.0014 with the bias of commit cafdfd1 and reads 1.9993 now, 0.3 of the band's half-width from its lower limit. The start-up misses 20 ns at every crossing, as at the locked corners (``bias_startup``), and is slower than with the bias of commit cafdfd1 (19.2 to 39.5 ns then), most at tt with 1.98 V (26.7 against 19.4 ns).
+Every function and flip-flop run is within its limits, the function ratio within 0.00003 of 2 and the flip-flop ratio within 0.00004 of 4. At ff with the passives high the function bench read 2.0014 with the bias of commit cafdfd1 and 1.9993 at commit f430836, before the coupling corner was raised; it reads 2.0000 now. The start-up misses 20 ns at every crossing, as at the locked corners (``bias_startup``); its times are those of commit f430836, since the bias has not changed.
 
 Wake stages
 -----------
 
-From the ``wake`` bench on the drawn core, eight enable phases each, full run of commit f430836.
+From the ``wake`` bench on the drawn core, eight enable phases each, full run of commit 1fc321b.
 
 .. list-table::
    :header-rows: 1
@@ -562,20 +564,20 @@ From the ``wake`` bench on the drawn core, eight enable phases each, full run of
    * - tt
      - 8.9 ns
      - 12.3 ns
-     - 10.8 to 14.0 ns
-     - 13.2 to 15.5 ns
-     - 19.5 to 19.6 ns
+     - 13.8 to 14.5 ns
+     - 13.8 to 14.5 ns
+     - 19.7 ns
    * - ss_cold
      - 20.9 ns
-     - 26.2 ns
-     - 24.7 to 31.7 ns
-     - 31.5 to 33.4 ns
-     - 37.4 to 37.7 ns
+     - 26.3 ns
+     - 29.1 to 30.3 ns
+     - 29.1 to 31.9 ns
+     - 37.8 to 37.9 ns
 
 Power-down
 ----------
 
-Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.36 uA at ff_hot, full run of commit f430836.
+Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.36 uA at ff_hot, full run of commit 1fc321b.
 
 Planted faults
 --------------
@@ -590,7 +592,7 @@ Each is a patch in ``tests/faults/`` that signoff applies to a copy of the proje
      - Caught by
    * - ``bias_string_switch.patch``: the gate of the switch that opens the output buffer's gate-bias string in power-down is wired to VDDA
      - ``signoff/orrmill.toml``
-     - ``powerdown`` row, 102 uA at ff_hot against 5 uA (full run of commit f430836)
+     - ``powerdown`` row, 102 uA at ff_hot against 5 uA (full run of commit 1fc321b)
    * - ``layout_lo_via.patch``: the via1 at the start of the LO stack beside the quad is left out
      - ``signoff/core.toml``
      - LVS, with LOP and LON unmatched

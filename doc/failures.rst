@@ -54,6 +54,28 @@ Cause: the regeneration gain was near 3 with almost no lag from DIV to the LO ga
 
 Fix: three designed poles of about equal weight (the load pole at about 0.12, the lag stage's input and output poles at about 0.17 and 0.19 of the output period on the drawn core) and a regeneration gain near 2, as the behavioural loop gives. The block bench then divided from a 1 mV seed from 1.4 to 3.2 GHz at tt and over 1.8 to 2.6 GHz at every corner with ideal bias lines, and the whole circuit divides over the band at tt, ss_hot and ff_hot.
 
+Slow beat of the output period at the slow corners
+--------------------------------------------------
+
+At ss_cold the output period kept swinging around two input periods, by up to 1.4 % at about 156 MHz, to the end of a 100 ns function run (schematic, 2.4 GHz, 400 mVpp), so function and lock_400mv read 1.9979 on the schematic and the drawn core's worst band point sat 0.0006 inside its limit.
+
+Mechanism, from copies of the schematic run at ss_cold for 100 ns with inner nets saved:
+
+- The bias takes no part: over the beat VLOCM moves by 2 mV and NB_MIX by 0.3 mV.
+- A slow differential offset runs round the loop. Averaged over each output period, the differential LO moves by 240 mVpp, the follower outputs by 310 mVpp and DIV by 140 mVpp.
+- The beat's frequency follows the coupling high-pass: 156 MHz as built (R_lo 2.9 kohm, corner near 140 MHz), 127 MHz with C_c 1.5 times larger, 138 MHz with R_lo 1.5 times longer, 188 MHz with R_lo at 1.7 kohm (cycles 1.987 to 2.012) and none left with R_lo at 1.3 kohm (cycles 1.999 to 2.001 from 60 to 100 ns).
+
+Cause: the lag stage and the followers are DC coupled. An offset on the LO gates moves the quad's switching instants against the RF current and so returns a slow offset on DIV, which goes round again through the coupling high-pass. With the loop's phase restoring this makes a slow mode, whose frequency sits near the high-pass corner, and at ss_cold, where the loop carries the most lag, that mode is not damped. The behavioural loop shows the same (``python3 -m model.stability``): the largest Floquet multiplier of its divided orbit is a complex pair, at L = 1.9 of magnitude 1.22 with a 100 MHz corner, 1.08 with 150 MHz and 0.75 with 300 MHz. A pair outside the unit circle is a lasting beat. Raising the corner moves the pair inside and raises its frequency, as in the transistor runs.
+
+Fix: the differential signal now sees 1.29 kohm a side and the VLOCM buffer still sees R_lo of 2.9 kohm. A resistor of 2.33 kohm from each LO gate to a shared mid net (xrdp, xrdn) is in parallel with R_lo for the differential signal, since the mid net does not move with it, and carries no common-mode current. The differential corner is then near 310 MHz. The high-pass now leads by about 14 degrees at f_out instead of 7, and passes 0.97 of the signal instead of 0.99.
+
+Two simpler fixes were tried first and not kept:
+
+- R_lo of 1.3 kohm alone (commit cb05169) removed the beat, but took the VLOCM buffer's phase margin to 37 degrees at ss_cold (``buffer_stability``), because below the corner the coupling capacitors then load the buffer's output.
+- A 1.5 kohm resistor between that buffer and VLOCM (commit 9937235), or 0.76 kohm in a copy, restored 69 and 59 degrees. But it slows the LO common mode at the precharge, and at ss_cold and 1.8 GHz the loop then slipped a cycle after the kick, so the band point read 0.867 with 1.5 kohm and 2.0012 with 0.76 kohm in its 60 ns record. A 1.8 pF capacitor on VLOCM behind the resistor made the start slower still.
+
+R_lo at 0.94 and 0.71 kohm was also run at ff_hot and 1.8 GHz on the schematic. With the larger lead the loop stopped there, so the corner was not raised further.
+
 Output low level too high for the load flip-flop
 ------------------------------------------------
 
@@ -99,6 +121,17 @@ Muted output drifting at ss_cold
 With the bias of attempt 3 the muted output moved by 23.6 mVpp at ss_cold between BIAS_OK and the release, and the first cycle after the release was 1.3 % long (``mute`` bench). OUTN's muted level is set by the output tail in triode, so it follows NB_OUT, which was still settling after BIAS_OK.
 
 A mute switch from OUTN to VSSA instead of to the tail held the muted swing to 6 mV at ss_cold, but made the first cycle 2.3 % long, because OUTN then starts from near 0 V; it was not kept. With the repaired bias the output tail runs at 0.69 of its tt current at ss_cold instead of 0.51, and the ``mute`` bench reads 13.6 mVpp and a first cycle of 1.996 input periods there.
+
+First cycle after the mute release, at one release phase
+--------------------------------------------------------
+
+With the 310 MHz coupling corner the ``mute`` bench at ss_cold read a first cycle of 2.0227 input periods after the release, outside its 1.98 to 2.02. Run with eight release times over one output period (``--at release=50.000n`` to ``50.729n``), the first cycle was 1.9973 to 2.0033 at seven of them and 2.0227 only at 50.000 ns, where the first rising edge came 390 ps after the release. The loop's new phase had moved that edge into the window.
+
+A probe of the output buffer alone, not kept in the repository, shows the same: ss_cold models, a 1.2 GHz sine of 0.7 Vpp on DIV, MUTE released through a standard-cell buffer at sixteen phases of one output period, and the load flip-flops on OUTP and OUTN. The first cycle is 1.998 to 2.001 wherever the first rising edge comes 480 ps or more after the release, and 2.0227 where it comes 421 ps after.
+
+Cause: while muted the output pair is off and the tail is steered to OUTN. When the release falls where the divider wants OUTP low, the output must first flip, and that takes about 400 ps: the gain stage's supply and the output pair's gates rise, and the output nodes slew through 2.5 kohm. An edge due within that time is distorted, so the first cycle's start moves. Any release that is not tied to the output's phase lands in that window now and then; DR-12 of the design review asks for a release retimed to the output, which is not built.
+
+Not fixed: ``mute_first_cycle`` is listed in ``signoff/pending``.
 
 Open LO net from a via with no cut
 ----------------------------------

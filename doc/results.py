@@ -69,7 +69,7 @@ def worst_figure(run, row):
     values = [(folder, figures(run / "spec" / bench / folder / "post.log").get(name)) for folder in runs]
     measured = [(folder, value) for folder, value in values if value is not None]
     if not values:
-        return "no bench yet"
+        return "not run" if folders else "no bench yet"
     missing = len(values) - len(measured)
     text = ""
     if measured:
@@ -99,7 +99,7 @@ def table(commit=None, schematic=None):
              "from its layout (capacitance only) and the other blocks as schematics."]
     if schematic:
         path, label = schematic
-        lines[0] += f" The schematic column comes from the full run of commit {label}, every block a schematic."
+        lines[0] += f" The schematic column comes from a run of the same benches at commit {label}, every block a schematic."
     lines[0] += " Each figure is the worst over the row's runs, with the run (corner, setting, sample) that gave it."
     lines += ["", "| Row | Limit | Drawn core | Schematic | Status |", "|---|---|---|---|---|"]
     for row in rows:

@@ -1,6 +1,6 @@
 # divider_core layout
 
-`divider_core.tcl` draws the Gilbert-cell mixer, the feedback path and the kick device of `divider_core` in Magic, with the PDK's own device generators for every device. Device sizes are read from `cells/divider_core.sp`, `cells/mixer.sp` and `cells/feedback.sp` each time the script runs, so a resized device is drawn at its new size. The cell is 74.4 by 78.9 um.
+`divider_core.tcl` draws the Gilbert-cell mixer, the feedback path and the kick device of `divider_core` in Magic, with the PDK's own device generators for every device. Device sizes are read from `cells/divider_core.sp`, `cells/mixer.sp` and `cells/feedback.sp` each time the script runs, so a resized device is drawn at its new size. The cell is 74.4 by 79.65 um.
 
     make layout    # build/layout/divider_core.mag (with its device cells) and divider_core.gds
     klayout -zz -r layout/picture.py -rd out=doc/divider_core_layout.png   # the picture in doc/, made from that GDS
@@ -19,6 +19,7 @@ The P half of every matched pair lies left of the vertical axis and the N half i
 | xsp, xlagtail, xsn | one array on NB_FB, sources shared |
 | xfp, xfn | each in its own p-well over deep n-well, the p-well tied to the follower's source, the n-well ring to VDDA |
 | xccp, xpolep, xlagcinp, xlagcp | stacked from the bottom in the outer column, mirrored for the N side |
+| xrdp, xrdn | in the free corner below the coupling capacitors, joined by the LOMID bus on metal 2 below the bottom buses |
 
 A dummy's gate is tied in li to its outer column, which is also the shared source of its neighbour (SP), so gate, drain and source are one net and LVS drops it. Fingers with l below 0.26 um are drawn at a pitch of 0.54 um, so that each finger has a gate contact at both ends and one array can carry two gate nets, one strap above and one below.
 
@@ -38,13 +39,13 @@ Metal 1 carries gate straps, metal 2 the source and drain straps across each arr
 
 ## Extracted capacitance
 
-Wiring capacitance of `signoff extract signoff/core.toml divider_core`, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 512 fF.
+Wiring capacitance of `signoff extract signoff/core.toml divider_core` at commit 1fc321b, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 517 fF.
 
 | Net | Total (fF) | To VSSA (fF) | To VDDA (fF) |
 |---|---|---|---|
-| DIVP, DIVN | 31.7, 31.8 | 6.1, 5.1 | 8.2, 8.2 |
-| LOP, LON | 38.3, 38.7 | 10.2, 10.0 | 1.7, 1.6 |
-| LAGP, LAGN | 25.0, 25.0 | 7.6, 7.4 | 7.5, 7.5 |
-| GATEP, GATEN | 13.1, 13.7 | 10.3, 10.6 | 0.1, 0.1 |
+| DIVP, DIVN | 30.7, 30.9 | 6.2, 5.1 | 7.2, 7.2 |
+| LOP, LON | 40.4, 40.8 | 12.1, 12.0 | 1.8, 1.8 |
+| LAGP, LAGN | 22.9, 22.9 | 7.6, 7.4 | 5.4, 5.4 |
+| GATEP, GATEN | 12.4, 13.1 | 9.7, 10.0 | 0.1, 0.1 |
 
-Magic counts the overlap of each MiM capacitor's top metal 4 with its own metal 3 plate as wiring, beside the capacitor's model. A lone generated cap_mim_m3_1 extracts with 18.0 fF (14 by 14 um), 7.6 fF (8.9), 6.3 fF (8.05) and 5.5 fF (7.5) between its plates, 4.6% of the 14 um device. This accounts for 18.0 of the 18.1 fF between LOP and FOLP, 7.6 of the 8.2 fF from DIVP to VDDA, 6.3 of the 7.5 fF from LAGP to VDDA and 5.5 of the 10.3 fF from GATEP to VSSA. DIVP and DIVN also couple by about 7 fF each to SP and SN, mostly along the interdigitated drain and source columns of the quad.
+Magic counts the overlap of each MiM capacitor's top metal 4 with its own metal 3 plate as wiring, beside the capacitor's model. A lone generated cap_mim_m3_1 of 14 by 14 um extracts with 18.0 fF between its plates, 4.6% of the device, which accounts for 18.0 of the 18.3 fF between LOP and FOLP. Lone capacitors of 8.9, 8.05 and 7.5 um, the pole, lag input and lag output sizes of an earlier design, extracted with 7.6, 6.3 and 5.5 fF; the smaller capacitors drawn now were not extracted alone, so the shares of the 7.2 fF from DIVP to VDDA, the 5.4 fF from LAGP to VDDA and the 9.7 fF from GATEP to VSSA that they take are not known. DIVP and DIVN also couple by about 7 fF each to SP and SN, mostly along the interdigitated drain and source columns of the quad.

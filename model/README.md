@@ -60,3 +60,19 @@ Defaults at 400 mVpp from a 1 mV seed (`python3 -m model.loop`):
 | ss_hot | 1.31 | 1.20 | 1.098 GHz | 2.680 GHz | 2.44 |
 
 The window keeps this width only over a narrow range of gain, shown by band searches with the default time constants. At tt its upper edge falls below 3.4 GHz when L is under about 1.8, and from an L of about 2 a parasitic oscillation that is not locked to half the input frequency splits it. A linear RF drive gives a wider window at 400 mVpp (2.71 to 1 at an L of 2) but carries the input amplitude into L, so the drive is limited.
+
+## Orbit stability
+
+`stability.py` tells a clean divided state from one that beats. `multipliers(parameters, f_in, amplitude, scale)` runs the loop from a 1 mV seed for 600 input periods, then finds the divided orbit by Newton shooting over two input periods, so an orbit that the run keeps leaving is found too. The Floquet multipliers are the eigenvalues of the orbit's monodromy matrix over those two periods, taken by finite differences of the same Runge-Kutta steps (200 an input period). A multiplier outside the unit circle means the divided state is not kept: a complex pair there gives a lasting beat of the output period, at the pair's angle per output period. `OrbitError` is raised when the shooting does not converge or the orbit is at rest.
+
+    python3 -m model.stability [--input 2.4e9] [--amplitude 0.4] [--scale 1]
+
+prints the largest multiplier and its beat frequency against L and the coupling corner, in about 100 s on one core. At 2.4 GHz, 400 mVpp and scale 1:
+
+| L | 50 MHz | 100 MHz | 150 MHz | 300 MHz | 450 MHz |
+|---|---|---|---|---|---|
+| 1.6 | 0.98, 143 MHz | 0.88, 201 MHz | 0.78, 244 MHz | 0.54, 332 MHz | 0.35, 388 MHz |
+| 1.9 | 1.37, 123 MHz | 1.22, 189 MHz | 1.08, 236 MHz | 0.75, 330 MHz | 0.51, 391 MHz |
+| 2.2 | no orbit | 1.44, 174 MHz | 1.28, 225 MHz | 0.89, 326 MHz | 0.61, 390 MHz |
+
+The pair is the slow offset mode of `doc/failures.rst` (slow beat of the output period at the slow corners): a higher corner damps it. At L = 2.2 and 50 MHz the run from the seed settles into another state and the shooting finds only the rest state.
