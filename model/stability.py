@@ -9,7 +9,7 @@ import numpy as np
 from model.loop import REFERENCE_AMPLITUDE, REFERENCE_INPUT, Parameters, _system, drive
 
 STEPS = 200
-SETTLE_PERIODS = 600
+SETTLE_PERIODS = 300
 NEWTON_ITERATIONS = 30
 NEWTON_TOLERANCE = 1e-11
 PERTURBATION = 1e-7
@@ -36,15 +36,21 @@ def advance(derivative, state, start, periods, steps=STEPS):
     return state
 
 
+def trace(derivative, state, periods, steps=STEPS):
+    # the states at every step over the given periods, one column a step
+    step = 1 / steps
+    record = [state]
+    for index in range(round(periods * steps)):
+        record.append(advance(derivative, record[-1], index * step, step, steps))
+    return np.array(record).T
+
+
 def monodromy(derivative, state, periods, steps=STEPS):
-    # end state and its derivative against the start state, by finite differences
-    end = advance(derivative, state, 0.0, periods, steps)
-    matrix = np.empty((len(state), len(state)))
-    for column in range(len(state)):
-        moved = state.copy()
-        moved[column] += PERTURBATION
-        matrix[:, column] = (advance(derivative, moved, 0.0, periods, steps) - end) / PERTURBATION
-    return end, matrix
+    # end state and its derivative against the start state, by finite differences;
+    # the start state and its perturbed copies run side by side as columns
+    starts = state[:, None] + np.hstack((np.zeros((len(state), 1)), PERTURBATION * np.eye(len(state))))
+    ends = advance(derivative, starts, 0.0, periods, steps)
+    return ends[:, 0], (ends[:, 1:] - ends[:, :1]) / PERTURBATION
 
 
 # the divided orbit of the behavioural loop
@@ -61,8 +67,9 @@ def loop_equations(parameters, f_in, amplitude, scale):
     readout = readout[used]
 
     def derivative(state, phase):
+        # state is one vector or a matrix of them as columns
         slope = matrix @ state
-        slope[0] += forcing * drive(parameters, amplitude, math.cos(2 * math.pi * phase)) * math.tanh(readout @ state)
+        slope[0] += forcing * drive(parameters, amplitude, math.cos(2 * math.pi * phase)) * np.tanh(readout @ state)
         return slope
 
     return derivative, len(used)
@@ -85,7 +92,7 @@ def multipliers(parameters, f_in=REFERENCE_INPUT, amplitude=REFERENCE_AMPLITUDE,
         state = state - np.linalg.solve(matrix - np.eye(size), error)
     else:
         raise OrbitError("no orbit of two input periods")
-    swing = np.ptp([advance(derivative, state, 0.0, fraction)[0] for fraction in np.arange(0, 2, 0.05)])
+    swing = np.ptp(trace(derivative, state, 2)[0])
     if swing < MINIMUM_SWING:
         raise OrbitError(f"the orbit is at rest ({swing:.1e} V on DIV)")
     values = np.linalg.eigvals(matrix)

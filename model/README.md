@@ -63,16 +63,16 @@ The window keeps this width only over a narrow range of gain, shown by band sear
 
 ## Orbit stability
 
-`stability.py` tells a clean divided state from one that beats. `multipliers(parameters, f_in, amplitude, scale)` runs the loop from a 1 mV seed for 600 input periods, then finds the divided orbit by Newton shooting over two input periods, so an orbit that the run keeps leaving is found too. The Floquet multipliers are the eigenvalues of the orbit's monodromy matrix over those two periods, taken by finite differences of the same Runge-Kutta steps (200 an input period). A multiplier outside the unit circle means the divided state is not kept: a complex pair there gives a lasting beat of the output period, at the pair's angle per output period. `OrbitError` is raised when the shooting does not converge or the orbit is at rest.
+`stability.py` tells a clean divided state from one that beats. `multipliers(parameters, f_in, amplitude, scale)` runs the loop from a 1 mV seed for 300 input periods, then finds the divided orbit by Newton shooting over two input periods, so an orbit that the run keeps leaving is found too. The Floquet multipliers are the eigenvalues of the orbit's monodromy matrix over those two periods, taken by finite differences of the same Runge-Kutta steps (200 an input period), the perturbed copies run side by side. A multiplier outside the unit circle means the divided state is not kept: a complex pair there gives a lasting beat of the output period, at the pair's angle per output period. `OrbitError` is raised when the shooting does not converge or the orbit is at rest.
 
     python3 -m model.stability [--input 2.4e9] [--amplitude 0.4] [--scale 1]
 
-prints the largest multiplier and its beat frequency against L and the coupling corner, in about 100 s on one core. At 2.4 GHz, 400 mVpp and scale 1:
+prints the largest multiplier and its beat frequency against L and the coupling corner, in about 40 s on one core. At 2.4 GHz, 400 mVpp and scale 1:
 
 | L | 50 MHz | 100 MHz | 150 MHz | 300 MHz | 450 MHz |
 |---|---|---|---|---|---|
 | 1.6 | 0.98, 143 MHz | 0.88, 201 MHz | 0.78, 244 MHz | 0.54, 332 MHz | 0.35, 388 MHz |
 | 1.9 | 1.37, 123 MHz | 1.22, 189 MHz | 1.08, 236 MHz | 0.75, 330 MHz | 0.51, 391 MHz |
-| 2.2 | no orbit | 1.44, 174 MHz | 1.28, 225 MHz | 0.89, 326 MHz | 0.61, 390 MHz |
+| 2.2 | 1.62, 95 MHz | 1.44, 174 MHz | 1.28, 225 MHz | 0.89, 326 MHz | 0.61, 390 MHz |
 
-The pair is the slow offset mode of `doc/failures.rst` (slow beat of the output period at the slow corners): a higher corner damps it. At L = 2.2 and 50 MHz the run from the seed settles into another state and the shooting finds only the rest state.
+The pair is the slow offset mode of `doc/failures.rst` (slow beat of the output period at the slow corners): a higher corner damps it.
