@@ -52,7 +52,7 @@ Configuration `signoff/orrmill.toml`, verdict FAIL. The drawn-core column comes 
 
 The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The status column judges the drawn core, as the sign-off does. The full run of commit 1fc321b ended SIGNOFF FAIL rather than OPEN only because the project row `mute_first_cycle` (the first output cycle after the mute release, 1.98 to 2.02 input periods) missed at ss_cold (2.0227) and ss_hot (2.0336) before it was on the pending list; the cause is in `doc/failures.rst` (first cycle after the mute release). The schematic run left out the mismatch samples (`--samples 0`). On the schematic, whose core lacks its drawn wiring, the loop does not divide at ff_hot and 1.8 GHz or at tt and 1.4 GHz, where the drawn core divides (`schematic-low-edge` in `signoff/pending`). The rows that are not met are listed with their reasons in `signoff/pending`: the bias start-up (20 ns, missed at tt, ss_cold and ss_hot after six recorded attempts in `doc/attempts/`), the mute row above, and the rows of the Verilog-A model and the wake sequencer, which are not built yet. A row reads "not measured" when at least one of its runs gave no figure, which here means that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the bias scaling, the regeneration, headroom, load pole, seed and crossing runs.
 
-The CI run of commit 2b05965 on a clean clone took 1708 s on eight cores: packages 7 s, tests 21 s, layout 2 s, `signoff/core.toml` 13 s and `signoff/orrmill.toml` 1665 s, of which the planted circuit fault took 59 s. The bias of commit f430836 lengthens the whole-circuit runs: before that commit, a full run of `signoff/orrmill.toml` on its tree took 1988 s on eight cores with little other load. CI ends SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit. With eight runs side by side a whole-circuit transient takes 45 to 110 s.
+The CI run of commit 2593ee9 on a clean clone, with an empty HOME, took 1590 s on eight cores: packages 8 s, tests 29 s, layout 1 s, `signoff/core.toml` 14 s and `signoff/orrmill.toml` 1538 s, of which the planted circuit fault took 93 s. It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit. The CI run of commit 237be2a, with the same simulations and slower tests, took 1816 s, of which `signoff/orrmill.toml` took 1736 s, so the whole-circuit stage varies by about 200 s from run to run on this machine. In the run of commit 237be2a its 149 runs kept the eight cores busy for all but about 25 s of the stage, and with eight runs side by side a whole-circuit transient took 45 to 115 s.
 
 ## Getting started
 
