@@ -174,7 +174,7 @@ Loop design
 
 A loop whose only dynamics are one real pole cannot divide, and the first circuit divided only on its parasitic lag. The loop now has three designed poles of about equal weight: the mixer's load pole (R_L with a MIM capacitor to VDDA), the lag stage's input pole (a 1 kohm series resistor into the pair's gate with a MIM capacitor) and its output pole (the lag stage's load with a MIM capacitor). The lag stage's gain makes up what the poles take, and the regeneration gain is held near 2, because the behavioural loop loses part of its window to a parasitic state above about 2 and its upper edge below about 1.8. The RF port is driven by the limiting input buffer, because a linear drive carries the input amplitude into the loop gain.
 
-The lag stage and the followers are DC coupled, so the loop also carries a slow differential offset: an offset on the LO gates moves the quad's switching instants against the RF current and returns as an offset on DIV. The coupling high-pass (C_c with R_lo to VLOCM) closes that slow loop, and with its corner near 140 MHz it beat the output period at ss_cold (``doc/failures.rst``, slow beat of the output period). The corner now sits near 310 MHz (R_lo of 1.3 kohm). In the behavioural loop the divided orbit's largest Floquet multiplier is then 0.75 at L = 1.9 and 0.89 at L = 2.2, against 1.22 and 1.44 with a 100 MHz corner (``python3 -m model.stability``, table in ``model/README.md``).
+The lag stage and the followers are DC coupled, so the loop also carries a slow differential offset: an offset on the LO gates moves the quad's switching instants against the RF current and returns as an offset on DIV. The coupling high-pass (C_c with R_lo to VLOCM) closes that slow loop, and with its corner near 140 MHz it beat the output period at ss_cold (``doc/failures.rst``, slow beat of the output period). For the differential signal the corner now sits near 310 MHz: a 2.33 kohm resistor from each LO gate to a shared mid net lies in parallel with R_lo (2.9 kohm), which alone still sets the common-mode load of the VLOCM buffer. In the behavioural loop the divided orbit's largest Floquet multiplier is then 0.75 at L = 1.9 and 0.89 at L = 2.2, against 1.22 and 1.44 with a 100 MHz corner (``python3 -m model.stability``, table in ``model/README.md``).
 
 The behavioural loop (``python3 -m model.loop``, 400 mVpp, 1 mV seed, default parameters: load pole and two lag poles at 0.16 of the 833 ps output period, L of 1.9, limited drive, 75 MHz coupling corner) gives this window with every time constant scaled as at the hot corners:
 
