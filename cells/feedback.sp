@@ -1,19 +1,19 @@
 .subckt feedback VDDA VSSA DIVP DIVN LOP LON VLOCM NB PRE PREB
 
-* lag stage input pole, 0.17 of the output period
+* lag stage input lattice
 xlaginp DIVP GATEP VSSA sky130_fd_pr__res_high_po w=0.69 l=1  $ 1 kohm
 xlaginn DIVN GATEN VSSA sky130_fd_pr__res_high_po w=0.69 l=1  $ matches xlaginp
-xlagcinp GATEP VSSA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  $ 107 fF, with the pair gate and wiring about 145 ps
-xlagcinn GATEN VSSA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1  $ matches xlagcinp
+xlagcinp GATEP DIVN sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ 88 fF to divn, not to vssa, for a right half-plane zero that adds lag without loss
+xlagcinn GATEN DIVP sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ matches xlagcinp
 
 * lag stage
-xlagloadp VDDA LAGP VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ 1.08 kohm, 1.08 V fully steered
+xlagloadp VDDA LAGP VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ 941 ohm at rest, about 1.1 V fully steered
 xlagloadn VDDA LAGN VSSA sky130_fd_pr__res_high_po w=2.85 l=7  $ matches xlagloadp
-xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ 86 fF, with the drawn wiring an output pole of about 0.19 of the output period
-xlagcn LAGN VDDA sky130_fd_pr__cap_mim_m3_1 w=6.45 l=6.45  $ matches xlagcp
-xlagp LAGN GATEP LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ 25 uA/um
+xlagcp LAGP VDDA sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4  $ 62 fF, with the drawn wiring and the follower gate the output pole
+xlagcn LAGN VDDA sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4  $ matches xlagcp
+xlagp LAGN GATEP LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ 30 uA/um at rest
 xlagn LAGP GATEN LAGTAIL VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ matches xlagp
-xlagtail LAGTAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=125 l=0.5 nf=10 ad=18.1 as=21.8 pd=129 ps=154  $ 1 mA at 8 uA/um
+xlagtail LAGTAIL NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=12 ad=21.7 as=26.2 pd=155 ps=185  $ 1.19 mA at 7.9 uA/um, the gain that ss_hot needs
 
 * followers
 xfp VDDA LAGP FOLP FOLP sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7  $ lvt on its own p-well, body to source

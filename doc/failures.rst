@@ -153,3 +153,61 @@ Planted fault that left no figure
 The first planted circuit fault drew the lag stage's input resistors ten times too long. The patched circuit gave no divided output at tt, so the function bench printed no ratio. Signoff counts a row that goes from a figure to no figure as an error, not as a failure, and reported the fault as not caught.
 
 Fix: the planted circuit fault now wires the gate of the switch that opens the output buffer's gate-bias string to VDDA instead of NB_OUT. The powerdown row then reads 102 uA at ff_hot against its 5 uA limit, a measured failure.
+
+Band edge decided by the kick at ff_hot
+---------------------------------------
+
+At ff_hot and 1.8 GHz, a binding band point, the drawn core at commit c574840 divided from some enable phases and never from others (phase 6 of eight at 400 mVpp, phases 5 and 6 at 1200 mVpp), and with the input applied 40 ns after enable it never divided there. The loop did not start from a small signal at that point, so the kick decided.
+
+Mechanism, from a copy of the divide run at ff_hot, 1.8 GHz, 400 mVpp and enable phase 6 with the lag stage, follower and LO nets saved:
+
+- The kick comes 13.3 ns after the start. In the next nanosecond DIV steps by 386 mVpp, and the DC-coupled lag stage and followers carry that step to the LO gates: the lag stage's output moves by -243 mV and the followers' by -202 mV on average, and the LO gates by -102 mV through the coupling capacitors.
+- With the LO held to one side the quad no longer commutates, and the mixer passes the limited RF straight to DIV. The output runs at the input frequency (0.71 to 0.78 V at 1.8 GHz from 15 to 17 ns), while its component at half the input frequency falls from 0.92 V to 0.10 V within 3 ns.
+- The offset decays through the coupling high-pass and the slow offset loop (the lag stage's output offset is -13 mV at 20 ns), and by 25 ns nothing of the seed is left. The output stays at 14 mVpp of feedthrough.
+- The state at rest is stable at this point, so nothing restarts the loop. The behavioural loop shows why (``python3 -m model.stability --start``, linearised at rest, multipliers over one input period). With the default poles at the ff_hot scaling (x0.81) its largest multiplier is -1.72 at 1.8 GHz, so a seed at half the input frequency grows, but +1.55 at 1.7 GHz, a mode at the input frequency with the quad held to one side, and below 1.6 GHz the loop leaves rest in that mode. Where neither mode grows, the state at rest is stable and a kick that is not large and well phased dies away. The start window of the loop at rest coincides with the divided band within 1 % (pytest case), so the lower band edge is where the period-doubling multiplier of the state at rest leaves -1, and there the mode at the input frequency takes over.
+- The schematic, whose core lacks the drawn wiring, shows the other side of the same edge: at ff_hot and 1.8 GHz from a seed it settled in an irregular state near the input frequency (output period 0.937 input periods).
+
+A behavioural loop of one load pole and two real lag poles has a window of about 2.4 to 1 at a regeneration gain near 1.8, and the corners move every time constant by 1.6 to 1 between ff_hot and ss_hot, so the lower edge at ff_hot and the upper edge at ss_hot both sat on the band's ends.
+
+Fix: the lag stage's input network is now a lattice. Each lag input capacitor runs from the pair's gate to the opposite side's DIV (xlagcinp from GATEP to DIVN) instead of to VSSA, so the input section becomes (1 - s R C_x) / (1 + s R (C + C_x)), with C_x the crossed capacitor and C the gate's own capacitance. Its right half-plane zero adds lag at the output frequency without the loss of a pole. In the behavioural loop a zero at 0.8 of the first lag pole widens the start window from 1.44 to 3.52 GHz to 1.09 to 3.39 GHz at L = 1.9 (default poles), because the low edge moves down by a quarter and the high edge by 4 %. The lattice costs no current; it loads DIV with about twice C_x at low frequencies, so the load pole capacitors were cut from 8.3 to 5 um and the lag stage's capacitors trimmed (input 6.5 um, output 5.4 um) to put the window back over the band, and the lag stage's tail raised to 1.2 mA. The crossings run on metal 2 between the sinks' straps, and each DIV rises on metal 3 beside the other side's DIV trunk.
+
+The kick is also weaker (xkick at L = 1 um instead of 0.15 um). With the loop starting from a small seed the kick only sets the time, and a full-strength kick slipped a cycle after the lock at ss_cold and 1.8 GHz (cycle of 3.09 input periods 7 ns after the kick, ratio 2.0007 over the record at enable phase 4), where a kick at L = 0.5 um reads 2.0000. The loop now starts by itself before the kick at every corner (wake bench: lock 24.6 to 25.4 ns at ss_cold, kick at 26.3 ns), so the kick can still hold the LO to one side for a moment, but a state at rest that keeps it there no longer exists at the band points.
+
+Regeneration gain lost at ss_hot
+--------------------------------
+
+At ss_hot the regeneration gain is the lowest of the corners, and the loss grows with frequency. On the schematic with the lattice (regeneration deck with the lag stage and follower nets saved, commit of the lattice at its first sizes), the loop gain at ss_hot against tt is 0.96 at 1.2 GHz input and 0.84 at 2.6 GHz. Taken stage by stage at 2.6 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - ss_hot
+     - ss_hot against tt
+   * - mixer and DIV (DIV over LO)
+     - 1.059
+     - 0.943
+     - 0.89
+   * - lattice (gate over DIV)
+     - 0.835
+     - 0.832
+     - 1.00
+   * - lag stage (output over gate)
+     - 3.18
+     - 2.98
+     - 0.94
+   * - followers
+     - 0.857
+     - 0.836
+     - 0.98
+   * - coupling to the quad's gates
+     - 0.779
+     - 0.803
+     - 1.03
+
+- The mixer loses 9 to 11 % at every frequency. Its conversion follows (gm/I) of the quad times I_tail R_L. gm/I falls as 1/T from 27 to 105 C (to 0.79), while I_tail R_L rises only to 1.15 of tt, not to the 1.26 of absolute temperature, because the bias core runs in moderate inversion (bias scaling table of the design review).
+- The lag stage gains 4 % at 1.2 GHz but loses 6 % at 2.6 GHz: its output pole is slower with the resistors and capacitors high and hot, and the same holds for DIV's pole.
+- The followers lose 2 %. Their outputs sit at 0.39 V at ss_hot against 0.62 V at tt, and in the divided state their sinks leave saturation at the lag stage's troughs, which clips the LO swing but does not enter the small-signal gain that decides the start.
+
+Fix: no stage alone can be made to track, so the loop gain is set so that ss_hot keeps a regeneration gain above 1.5 at 2.6 GHz while tt stays below 2.0, and the poles were made faster so that ss_hot's upper edge clears 2.6 GHz at 150 mVpp. The spread itself would shrink with a bias core in weak inversion, which bias_startup attempts 4 and 5 showed to cost start-up time.

@@ -500,6 +500,8 @@ set mid_y -0.4
 set supply_x 35.6
 set folded_x 36.8
 set column_x 15.0
+# the lattice crossings run between the sinks' straps at 55 and 61 um
+set lattice_floor 51.5
 set div_x 17.3
 
 foreach s {-1 1} side {P N} {
@@ -529,7 +531,7 @@ foreach s {-1 1} side {P N} {
     # capacitors, from the bottom: coupling, pole, lag input, lag output
     set cc [cap_place xcc$lower $s 34.0 [expr {33.0 - [lindex [cap_size xcc$lower] 1] / 2.0}] inner]
     set pole [cap_place xpole$lower $s 34.0 [expr {[dict get $cc high] + 1.2}] outer]
-    set lagin [cap_place xlagcin$lower $s 33.4 [expr {[dict get $pole high] + 1.2}] outer]
+    set lagin [cap_place xlagcin$lower $s 33.4 [expr {max([dict get $pole high] + 1.2, $lattice_floor)}] outer]
     set lagout [cap_place xlagc$lower $s 34.0 [expr {[dict get $lagin high] + 1.2}] outer]
 
     set pole_y [expr {min($div_high - 0.6, [dict get $pole y] + [dict get $pole half_y] - 0.5)}]
@@ -557,12 +559,14 @@ foreach s {-1 1} side {P N} {
 
     # the lag input capacitor's bottom plate is taken out on its contact side,
     # because metal 3 within 1.34 um of a MiM cap must be its own plate (capm.11)
-    set bridge $ground_y
+    set bridge [expr {$s < 0 ? 57.6 : 56.4}]
+    if {[dict get $lagin low] > $bridge - 0.6 || [dict get $lagin high] < $bridge + 0.6} {
+        error "xlagcin$lower does not reach the lattice crossing at $bridge um"
+    }
     set tap [expr {$s * 34.2}]
     rect m3 [dict get $lagin outer_edge] [expr {$bridge - 0.5}] [expr {$tap + $s * 0.25}] [expr {$bridge + 0.5}]
     via via2 $tap $bridge
-    hwire m2 $bridge $tap [expr {$s * $ground_x}] 0.5
-    via via2 [expr {$s * $ground_x}] $bridge
+    set lattice($side) $bridge
 
     # LAG: lag pair strap, lag load, lag output capacitor, follower gate
     link [head xlagload$lower $centre(lagload) bottom] $column [expr {$s * 10.0}]
@@ -638,6 +642,17 @@ foreach s {-1 1} side {P N} {
     # supply trunks
     vwire m3 [expr {$s * $ground_x}] 2.0 56.0 0.8
     vwire m3 $supply $well $rail_y 0.8
+}
+
+# lag input lattice: each bottom plate crosses on metal 2 to the other side's DIV,
+# which rises on metal 3 beside that side's DIV trunk
+foreach s {-1 1} side {P N} {
+    set riser [expr {-$s * ($div_x + 1.7)}]
+    hwire m2 $div_high [expr {-$s * $div_x}] $riser 0.5
+    via via2 $riser $div_high
+    vwire m3 $riser $div_high $lattice($side) 0.6
+    via via2 $riser $lattice($side)
+    hwire m2 $lattice($side) [expr {$s * 34.2}] $riser 0.5
 }
 
 hwire m2 $mid_y [expr {-$mid_x}] $mid_x 0.5

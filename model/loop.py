@@ -46,6 +46,7 @@ class Parameters:
     gain: float = 1.9
     load_pole: float = 0.16 * OUTPUT_PERIOD
     lag_poles: tuple = (0.16 * OUTPUT_PERIOD, 0.16 * OUTPUT_PERIOD)
+    lag_zero: float = 0.0
     delay: float = 0.0
     coupling_corner: float = 75e6
     switching_voltage: float = 0.15
@@ -64,11 +65,13 @@ class Parameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ParameterError(f"{name} must be a positive number, not {value!r}")
-        for name, value in (("delay", self.delay), ("coupling_corner", self.coupling_corner)):
+        for name, value in (("lag_zero", self.lag_zero), ("delay", self.delay), ("coupling_corner", self.coupling_corner)):
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
                 raise ParameterError(f"{name} must be zero or positive, not {value!r}")
         if any(not math.isfinite(pole) or pole <= 0 for pole in self.lag_poles):
             raise ParameterError(f"lag poles must be positive, not {self.lag_poles}")
+        if self.lag_zero and not self.lag_poles:
+            raise ParameterError("lag_zero needs a lag pole")
 
 
 @dataclass(frozen=True)
@@ -131,6 +134,7 @@ def response(parameters, frequency, scale=1.0):
     value = 1 / (1 + s * parameters.load_pole * scale)
     for pole in parameters.lag_poles:
         value /= 1 + s * pole * scale
+    value *= 1 - s * parameters.lag_zero * scale
     if parameters.delay:
         half = parameters.delay * scale / 2
         value *= (1 - s * half) / (1 + s * half)
@@ -171,7 +175,12 @@ def _system(parameters, scale):
     signal = path_gain(parameters) * unit[0]
     for index, pole in zip((1, 2), parameters.lag_poles):
         matrix[index] = (signal - unit[index]) / (pole * scale)
-        signal = unit[index]
+        if index == 1 and parameters.lag_zero:
+            # (1 - s z) / (1 + s p): the state plus a direct path from the section's input
+            ratio = parameters.lag_zero / pole
+            signal = (1 + ratio) * unit[index] - ratio * signal
+        else:
+            signal = unit[index]
     if parameters.delay:
         matrix[3] = (signal - unit[3]) / (parameters.delay * scale / 2)
         signal = 2 * unit[3] - signal

@@ -91,3 +91,20 @@ def test_parameter_file_reads_one_set_per_corner(tmp_path):
     sets = load_parameters(path)
     assert sets["tt"] == (Parameters(gain=2.0, lag_poles=(0.15 * OUTPUT_PERIOD,)), 1.0)
     assert sets["ss_hot"][0].gain == 1.8 and sets["ss_hot"][1] == 1.31
+
+
+def test_state_equations_follow_the_response_with_a_lag_zero():
+    from model.loop import OUTPUT_PERIOD, _system, path_gain, response
+
+    parameters = Parameters(lag_zero=0.12 * OUTPUT_PERIOD)
+    matrix, _, readout = _system(parameters, 1.0)
+    for frequency in (0.3e9, 1.2e9, 3.6e9):
+        s = 2j * np.pi * frequency
+        # transfer from the DIV state, driven as an input, to the LO readout
+        reduced = matrix[1:, 1:]
+        drive_column = matrix[1:, 0]
+        inner = np.linalg.solve(s * np.eye(4) - reduced, drive_column)
+        transfer = readout[0] + readout[1:] @ inner
+        expected = response(parameters, frequency) * (1 + s * parameters.load_pole)
+        expected *= path_gain(parameters) / parameters.switching_voltage
+        assert transfer == pytest.approx(expected, rel=1e-9)

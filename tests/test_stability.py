@@ -4,8 +4,16 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from model.loop import Parameters
-from model.stability import OrbitError, advance, beat_frequency, monodromy, multipliers
+from model.loop import Parameters, band
+from model.stability import (
+    OrbitError,
+    advance,
+    beat_frequency,
+    monodromy,
+    multipliers,
+    period_doubling,
+    start_window,
+)
 
 
 def exponential(matrix):
@@ -44,3 +52,31 @@ def test_high_coupling_corner_damps_the_orbit_and_low_one_beats():
 def test_loop_below_one_has_no_divided_orbit():
     with pytest.raises(OrbitError):
         multipliers(replace(Parameters(), gain=0.5))
+
+
+def test_period_doubling_takes_the_most_negative_real_multiplier():
+    assert period_doubling(np.array([-1.4, 0.9 + 0.3j, -2.1, 0.5])) == pytest.approx(-2.1)
+    assert period_doubling(np.array([-2.1, 0.5, -1.4])) == pytest.approx(-2.1)
+    assert period_doubling(np.array([0.2 - 1.5j, 0.2 + 1.5j, 1.3])) == 0.0
+
+
+def test_one_pole_loop_never_starts():
+    with pytest.raises(OrbitError):
+        start_window(replace(Parameters(), lag_poles=(), coupling_corner=0.0))
+
+
+def test_start_window_is_the_divided_band():
+    parameters = Parameters()
+    low, high = start_window(parameters)
+    divided_low, divided_high = band(parameters)
+    assert low == pytest.approx(divided_low, rel=0.02)
+    assert high == pytest.approx(divided_high, rel=0.02)
+
+
+def test_lag_zero_lowers_the_low_edge_and_keeps_the_high_one():
+    plain = Parameters()
+    lattice = replace(plain, lag_zero=0.8 * plain.lag_poles[0])
+    low, high = start_window(plain)
+    lattice_low, lattice_high = start_window(lattice)
+    assert lattice_low < 0.85 * low
+    assert lattice_high == pytest.approx(high, rel=0.05)

@@ -20,6 +20,7 @@ The P half of every matched pair lies left of the vertical axis and the N half i
 | xfp, xfn | each in its own p-well over deep n-well, the p-well tied to the follower's source, the n-well ring to VDDA |
 | xccp, xpolep, xlagcinp, xlagcp | stacked from the bottom in the outer column, mirrored for the N side |
 | xrdp, xrdn | in the free corner below the coupling capacitors, joined by the LOMID bus on metal 2 below the bottom buses |
+| xlagcinp, xlagcinn | each bottom plate crosses the cell on metal 2, between the sinks' straps at 55 and 61 um, to the other side's DIV, which rises on metal 3 beside that side's DIV trunk (the lattice of the lag stage's input) |
 
 A dummy's gate is tied in li to its outer column, which is also the shared source of its neighbour (SP), so gate, drain and source are one net and LVS drops it. Fingers with l below 0.26 um are drawn at a pitch of 0.54 um, so that each finger has a gate contact at both ends and one array can carry two gate nets, one strap above and one below.
 
@@ -39,13 +40,13 @@ Metal 1 carries gate straps, metal 2 the source and drain straps across each arr
 
 ## Extracted capacitance
 
-Wiring capacitance of `signoff extract signoff/core.toml divider_core` at commit 1fc321b, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 517 fF.
+Wiring capacitance of `signoff extract signoff/core.toml divider_core`, on the tree of the commit that drew the lattice, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 525 fF.
 
 | Net | Total (fF) | To VSSA (fF) | To VDDA (fF) |
 |---|---|---|---|
-| DIVP, DIVN | 30.7, 30.9 | 6.2, 5.1 | 7.2, 7.2 |
-| LOP, LON | 40.4, 40.8 | 12.1, 12.0 | 1.8, 1.8 |
-| LAGP, LAGN | 22.9, 22.9 | 7.6, 7.4 | 5.4, 5.4 |
-| GATEP, GATEN | 12.4, 13.1 | 9.7, 10.0 | 0.1, 0.1 |
+| DIVP, DIVN | 42.5, 42.5 | 12.0, 10.5 | 4.0, 4.2 |
+| LOP, LON | 40.3, 40.8 | 12.2, 12.0 | 1.7, 1.6 |
+| LAGP, LAGN | 21.8, 21.8 | 7.1, 6.9 | 4.3, 4.3 |
+| GATEP, GATEN | 11.8, 12.4 | 4.5, 4.8 | 0.0, 0.0 |
 
-Magic counts the overlap of each MiM capacitor's top metal 4 with its own metal 3 plate as wiring, beside the capacitor's model. A lone generated cap_mim_m3_1 of 14 by 14 um extracts with 18.0 fF between its plates, 4.6% of the device, which accounts for 18.0 of the 18.3 fF between LOP and FOLP. Lone capacitors of 8.9, 8.05 and 7.5 um, the pole, lag input and lag output sizes of an earlier design, extracted with 7.6, 6.3 and 5.5 fF; the smaller capacitors drawn now were not extracted alone, so the shares of the 7.2 fF from DIVP to VDDA, the 5.4 fF from LAGP to VDDA and the 9.7 fF from GATEP to VSSA that they take are not known. DIVP and DIVN also couple by about 7 fF each to SP and SN, mostly along the interdigitated drain and source columns of the quad.
+DIV carries about 12 fF more than before the lattice, most of it in the two crossings. Magic counts the overlap of each MiM capacitor's top metal 4 with its own metal 3 plate as wiring, beside the capacitor's model. A lone generated cap_mim_m3_1 of 14 by 14 um extracts with 18.0 fF between its plates, 4.6% of the device, which accounts for the 18.3 fF between LOP and FOLP. The smaller capacitors were not extracted alone, so their shares of the DIV, LAG and GATE totals are not known.
