@@ -2,7 +2,7 @@ PYTHON ?= python3
 PACKAGES := build/python
 export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: run test signoff seed layout packages clean
+.PHONY: run test signoff seed band late layout packages clean model model-sweep
 
 run: packages layout
 	signoff sim signoff/orrmill.toml function --corner tt --out build/run
@@ -13,20 +13,26 @@ test: packages
 signoff: packages
 	signoff run signoff/orrmill.toml
 
-# small-seed start without the kick, on a patched copy of the schematic, outside CI
-SEED := build/seed
+# band map, small-seed start without the kick and late input, on the drawn core, outside CI
 CORNERS := tt ss_cold ss_hot ff_hot
+AMPLITUDES := 150 400 1200
+JOBS := 8
+SWEEP = --corners $(CORNERS) --amplitudes $(AMPLITUDES) --jobs $(JOBS)
 
-seed: packages
-	rm -rf $(SEED) && mkdir -p $(SEED)/tree
-	cp -r cells benches measure signoff $(SEED)/tree/
-	patch -s -d $(SEED)/tree -p1 < benches/seed.patch
-	cd $(SEED)/tree && for corner in $(CORNERS); do \
-		signoff sim signoff/orrmill.toml function --corner $$corner --samples 0 --schematic --out ../$$corner; \
-	done
+# each run works on its own copy of the tree, drawn again there, so that edits made during a
+# long sweep cannot reach it; the copy's commit and changed files are kept beside it
+band seed late: packages
+	rm -rf build/$@ && mkdir -p build/$@/tree
+	cp -r Makefile cells benches layout measure signoff build/$@/tree/
+	{ git rev-parse --short HEAD && git status --short -- cells layout benches; } > build/$@/source
+	$(if $(filter band,$@),,patch -s -d build/$@/tree -p1 < benches/$@.patch)
+	$(MAKE) -C build/$@/tree layout
+	$(PYTHON) -m measure.band_map $(if $(filter band,$@),band --png build/$@/band_map.png,start --name $@) \
+		--tree build/$@/tree --out build/$@ $(SWEEP)
 
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/divider_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/divider_core.tcl > build/layout/magic.log 2>&1
 	test -s build/layout/divider_core.gds
 
@@ -38,3 +44,14 @@ $(PACKAGES)/.installed: requirements.txt
 
 clean:
 	rm -rf build
+
+model:
+	@command -v openvaf > /dev/null || { echo "openvaf is not installed" >&2; exit 1; }
+	mkdir -p build/model
+	rm -f build/model/orrmill.osdi.new
+	openvaf --target_cpu generic model/orrmill.va -o build/model/orrmill.osdi.new
+	mv build/model/orrmill.osdi.new build/model/orrmill.osdi
+	test -s build/model/orrmill.osdi
+
+model-sweep: packages model
+	$(PYTHON) -m model.sweep $(if $(WORKERS),--workers $(WORKERS))

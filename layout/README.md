@@ -40,7 +40,7 @@ Metal 1 carries gate straps, metal 2 the source and drain straps across each arr
 
 ## Extracted capacitance
 
-Wiring capacitance of `signoff extract signoff/core.toml divider_core`, on the tree of the commit that drew the lattice, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 525 fF.
+Wiring capacitance of `signoff extract signoff/core.toml divider_core`, at commit b6b06cb, summed over each net's capacitors (to the supplies and to other nets). The whole cell has 525 fF.
 
 | Net | Total (fF) | To VSSA (fF) | To VDDA (fF) |
 |---|---|---|---|
