@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and the faults they could show were fixed in the plan. The plan was reviewed twice more: after the first circuit (S1 rows) and after its revision (P2 rows). This table keeps every fault, what was done about it and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and the faults they could show were fixed in the plan. The plan was reviewed three more times: after the first circuit (S1 rows), after its revision (P2 rows) and after the core was drawn (D3 rows). This table keeps every fault, what was done about it and the test or run that covers it.
 
 Runs named here were made with configuration ``signoff/orrmill.toml``; each table names the commit of its run. "Drawn core" means the divider core extracted from its layout (capacitance only) with the other blocks as schematics. "Schematic" means every block as a schematic, with the benches' estimated wire loads.
 
@@ -167,12 +167,42 @@ Faults
      - Benches that can pass a broken circuit.
      - Lag measured from DIV to the LO gates and the mixer's delay at its RF gates; a seeded kick-free run; the flip-flop judged against four input periods; mute released at 50 ns.
      - ``regeneration``, seed run, ``flipflop`` and ``mute`` benches, each measure with pytest cases of known answer.
+   * - D3-1
+     - serious
+     - At ff_hot and 1.8 GHz the loop did not start from a small signal, and the kick decided: the kick's step passed the DC-coupled lag stage and followers, held the quad to one side, and the loop came to rest. One enable phase in eight never divided at 400 mVpp, two at 1200 mVpp, and none with the input after enable.
+     - The lag stage's input is a lattice (each lag input capacitor to the other side's DIV), whose right half-plane zero widens the window so that a small seed starts at every band point; poles retrimmed; a weaker kick (``doc/failures.rst``, band edge decided by the kick at ff_hot).
+     - ``band`` row at four enable phases and ``band_150mv``, met at every corner on the drawn core; seed run and late-input run at 1.8, 2.2 and 2.6 GHz, 150, 400 and 1200 mVpp, every corner, all dividing (tables below); band map with an enable-phase sweep at each edge (below).
+   * - D3-2
+     - serious
+     - At ss_hot and 150 mVpp the band ended between 2.5 and 2.6 GHz, and the regeneration gain at 2.6 GHz was about 1.25 to 1.4 on the drawn core against 1.5.
+     - Mechanism first (mixer gm/I against I_tail R_L, slower poles, follower sinks near triode), then the lag tail at 1.2 mA and faster lag poles.
+     - ``band_150mv`` (1.8 and 2.6 GHz at 150 mVpp, every corner), met; ss_hot reads 1.54 at 2.6 GHz on the drawn core (regeneration table below). The target spread of 1.5 to 2.0 is missed at ff_hot, 1.39 (``regeneration-spread`` in ``signoff/pending``, ``doc/failures.rst``).
+   * - D3-3
+     - serious
+     - The model's upper edge is ill-conditioned where it is fitted, and DIV's impedance is not one pole.
+     - Gain, load pole, both lag poles and the lattice zero fitted together to the drawn core's regeneration gain and lags at 1.8, 2.4 and 2.6 GHz, DIV's impedance, the DIV to LO path and the RF drive; the model prints its distance from the window split; model and transistors started by the kick's step and judged by the same ratio rule (``model/README.md``).
+     - ``model`` bench and ``model_agreement`` row at every corner (model agreement table below); ``model_fit_band`` row with its planted fault.
+   * - D3-4
+     - serious
+     - CI time: a serial bracket of the transistor edge, a fault that reruns it, and the band phases overrun CI's time.
+     - The transistor edge found in rounds of two runs side by side around the model's prediction; the model fault aimed at the fit-only bench ``model_fit``.
+     - ``.ci/run`` stage times in the README.
+   * - D3-5
+     - minor
+     - 2.4 GHz is 60 times 40 MHz, so a co-simulated wake with a fixed CLK delay releases MUTE at one or two output phases only.
+     - A CLK-delay sweep over one output period at ss_cold outside CI.
+     - The co-simulated wake is not built yet (``signoff/pending``).
+   * - D3-6
+     - minor
+     - Device comments that did not match simulated values (the lag stage's load 921 ohm against 1.08 kohm, the mixer load 443 ohm against 420).
+     - Comments of the divider core's devices set from a simulation of the values they state, at rest at tt.
+     - ``values`` bench of ``signoff/records/records.toml`` (outside CI), whose rows hold each stated value to within 5 %, all met at commit 28c20f7. The comments of the input buffer, output buffer and bias were not checked again in this step.
 
 
 Loop design
 -----------
 
-A loop whose only dynamics are one real pole cannot divide, and the first circuit divided only on its parasitic lag. The loop now has three designed poles of about equal weight: the mixer's load pole (R_L with a MIM capacitor to VDDA), the lag stage's input pole (a 1 kohm series resistor into the pair's gate with a MIM capacitor) and its output pole (the lag stage's load with a MIM capacitor). The lag stage's gain makes up what the poles take, and the regeneration gain is held near 2, because the behavioural loop loses part of its window to a parasitic state above about 2 and its upper edge below about 1.8. The RF port is driven by the limiting input buffer, because a linear drive carries the input amplitude into the loop gain.
+A loop whose only dynamics are one real pole cannot divide, and the first circuit divided only on its parasitic lag. The loop now has three designed poles: the mixer's load pole (R_L with a MIM capacitor to VDDA), the lag stage's input section (a 1 kohm series resistor into the pair's gate, with a MIM capacitor from the gate to the other side's DIV) and its output pole (the lag stage's load with a MIM capacitor). The lag stage's gain makes up what the poles take, and the regeneration gain is held near 2, because the behavioural loop loses part of its window to a parasitic state above about 2 and its upper edge below about 1.8. The RF port is driven by the limiting input buffer, because a linear drive carries the input amplitude into the loop gain.
 
 The lag stage and the followers are DC coupled, so the loop also carries a slow differential offset: an offset on the LO gates moves the quad's switching instants against the RF current and returns as an offset on DIV. The coupling high-pass (C_c with R_lo to VLOCM) closes that slow loop, and with its corner near 140 MHz it beat the output period at ss_cold (``doc/failures.rst``, slow beat of the output period). For the differential signal the corner now sits near 310 MHz: a 2.33 kohm resistor from each LO gate to a shared mid net lies in parallel with R_lo (2.9 kohm), which alone still sets the common-mode load of the VLOCM buffer. In the behavioural loop the divided orbit's largest Floquet multiplier is then 0.75 at L = 1.9 and 0.89 at L = 2.2, against 1.22 and 1.44 with a 100 MHz corner (``python3 -m model.stability``, table in ``model/README.md``).
 
@@ -202,9 +232,11 @@ The behavioural loop (``python3 -m model.loop``, 400 mVpp, 1 mV seed, default pa
      - 2.680 GHz
      - 2.44
 
-The window holds 1.8 to 2.6 GHz at both scales, but only over a narrow range of gain and pole shape: moving one pole alone by 10 % breaks the coverage. The model's parameters are not fitted to the block benches yet.
+The window holds 1.8 to 2.6 GHz at both scales, but only over a narrow range of gain and pole shape: moving one pole alone by 10 % breaks the coverage. On the drawn core its lower edge sat on 1.8 GHz at ff_hot and its upper edge on 2.6 GHz at ss_hot and 150 mVpp (D3-1, D3-2).
 
-Divide bench on the drawn core, 400 mVpp, started from enable with the kick, full run of commit 1fc321b (2.8 GHz only at tt, for the stretch row):
+The band's edges are where a small seed stops growing. Linearised at rest, the loop's period-doubling Floquet multiplier lies below -1 inside the window, and at the lower edge a mode at the input frequency, with the quad held to one side, takes over (``python3 -m model.stability --start``; its start window lies within 2 % of the divided band, pytest case). The lag stage's input is therefore a lattice: the capacitor at each of the pair's gates goes to the other side's DIV, so the section is (1 - s R C_x) / (1 + s R (C + C_x)) and its right half-plane zero adds lag at the output frequency without the loss of a pole. With the zero at 0.8 of the pole the behavioural loop's start window at L = 1.9 widens from 1.44 to 3.52 GHz to 1.09 to 3.39 GHz. The lattice loads DIV with about twice its crossed capacitance, so the load pole capacitors were cut from 8.3 to 5 um. The model of the third step carries the zero and is fitted to the drawn core (model agreement table below).
+
+Divide bench on the drawn core, started from enable with the kick, commit b6b06cb (``signoff sim signoff/orrmill.toml divide --samples 0`` at every corner). The 400 mVpp columns give the worst of the four enable phases of the ``band`` row, the 150 mVpp columns the ``band_150mv`` row:
 
 .. list-table::
    :header-rows: 1
@@ -213,34 +245,39 @@ Divide bench on the drawn core, 400 mVpp, started from enable with the kick, ful
      - 1.8 GHz
      - 2.2 GHz
      - 2.6 GHz
-     - 2.8 GHz
+     - 1.8 GHz, 150 mVpp
+     - 2.6 GHz, 150 mVpp
    * - tt
      - 2.0000
      - 2.0000
      - 2.0000
      - 2.0000
+     - 2.0000
    * - ss_cold
+     - 1.9998
+     - 1.9999
      - 2.0000
-     - 2.0001
+     - 1.9998
      - 2.0000
-     - not run
    * - ss_hot
      - 2.0000
      - 2.0000
      - 2.0000
-     - not run
+     - 1.9999
+     - 2.0000
    * - ff_hot
      - 2.0000
      - 2.0000
      - 2.0000
-     - not run
+     - 2.0000
+     - 2.0000
 
-The whole circuit also divides from 1.4 to 3.0 GHz at tt (band_wide). At commit f430836, before the coupling corner was raised, the ss_cold ratios sat up to 0.0006 from the limit, because the output period still beat around two input periods at the end of the record (seed run below); the worst point now reads 2.00006.
+The same run divides at 1.4, 1.6, 2.8 and 3.0 GHz at tt (``band_wide``), and at 2.4 GHz and 100 mVpp at every corner (``lock_100mv``, worst 1.9999). Before the lattice, at commit 1fc321b, every band point also read within 0.0001 of 2 from the band row's single enable phase, while at ff_hot and 1.8 GHz one phase in eight never divided (D3-1).
 
 Regeneration
 ------------
 
-Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, schematic, commit 1fc321b (``signoff sim signoff/orrmill.toml regeneration --schematic --at fin=1.8e9,2.4e9,2.6e9``). The gain is the returned LO over the test tone at f_out. The lags run from DIV to the returned LO. The mixer's own lag is its RF-to-DIV conversion at f_out, taken against the RF at the mixer's gates, less the 180 degrees of the mixer's inversion.
+Regeneration gain on the drawn core, from the block runs of the ``model`` bench (commit 28c20f7, 400 mVpp): the loop is broken at DIV by a small test tone at f_out, the mixer's conversion is the current at f_out that DIV's loads do not take, and the gain is that conversion times DIV's impedance times the path from DIV to the LO gates. On the schematic at tt this method agrees with the ``regeneration`` bench, which breaks the loop at the LO gates, within 0.6 % at 1.8, 2.4 and 2.6 GHz (``model/README.md``). The lags run from DIV to the LO gates, the one at 3 f_out from an AC run with the input static.
 
 .. list-table::
    :header-rows: 1
@@ -250,81 +287,68 @@ Loop broken at the LO gates with a 20 mVpp test tone at f_out, 400 mVpp input, s
      - Gain
      - Lag at f_out (deg)
      - Lag at 3 f_out (deg)
-     - Mixer lag (deg)
    * - tt
      - 1.8 GHz
-     - 2.77
-     - 55
-     - 134
-     - 38
+     - 2.48
+     - 83
+     - 194
    * - tt
      - 2.4 GHz
-     - 2.09
-     - 74
-     - 155
-     - 45
+     - 1.97
+     - 110
+     - 223
    * - tt
      - 2.6 GHz
-     - 1.90
-     - 80
-     - 161
-     - 47
+     - 1.83
+     - 118
+     - 231
    * - ss_cold
      - 1.8 GHz
-     - 2.63
-     - 70
-     - 150
-     - 45
+     - 2.50
+     - 103
+     - 215
    * - ss_cold
      - 2.4 GHz
-     - 1.84
-     - 90
-     - 169
-     - 53
+     - 1.93
+     - 132
+     - 242
    * - ss_cold
      - 2.6 GHz
-     - 1.64
-     - 96
-     - 174
-     - 56
+     - 1.78
+     - 140
+     - 249
    * - ss_hot
      - 1.8 GHz
-     - 2.38
-     - 75
-     - 155
-     - 47
+     - 2.21
+     - 109
+     - 223
    * - ss_hot
      - 2.4 GHz
-     - 1.62
-     - 95
-     - 173
-     - 55
+     - 1.67
+     - 139
+     - 249
    * - ss_hot
      - 2.6 GHz
-     - 1.43
-     - 101
-     - 177
-     - 57
+     - 1.54
+     - 147
+     - 256
    * - ff_hot
      - 1.8 GHz
-     - 2.18
-     - 38
-     - 113
-     - 32
-   * - ff_hot
-     - 2.4 GHz
-     - 1.77
-     - 57
-     - 136
-     - 38
-   * - ff_hot
-     - 2.6 GHz
-     - 1.64
+     - 1.82
      - 62
-     - 142
-     - 40
+     - 168
+   * - ff_hot
+     - 2.4 GHz
+     - 1.48
+     - 87
+     - 199
+   * - ff_hot
+     - 2.6 GHz
+     - 1.39
+     - 94
+     - 207
 
-The deck carries the estimated wire loads of the schematic. The drawn core's own row (``core_return`` in ``signoff/core.toml``, DIV to LO at 1.2 GHz) reads 1.27 on the extraction and 1.46 on the schematic at tt (commit 1fc321b), 13 % lower, so the drawn loop's gain is about 1.8 at tt and 2.4 GHz.
+At 2.4 GHz and 150 and 1200 mVpp the gain reads 1.72 and 2.00 (tt), 1.76 and 1.94 (ss_cold), 1.43 and 1.69 (ss_hot) and 1.17 and 1.53 (ff_hot). The target of 1.5 to 2.0 at 2.6 GHz is met at tt, ss_cold and ss_hot and missed at ff_hot (1.39); the mechanism and the resizes tried are in ``doc/failures.rst`` (regeneration gain low at ff_hot). The lattice's lag shows in the lag at f_out, 94 to 147 degrees at 2.6 GHz against 62 to 101 before it. The loop divides from a small seed at every band point all the same (seed run below).
 
 Headroom
 --------
@@ -480,33 +504,154 @@ The plan asks for 0.75 to 1.3 of tt. Commit f430836 holds it by drains that do n
 Seed run
 --------
 
-``make seed`` applies ``benches/seed.patch`` to a copy: the kick device is removed and a 1 mV differential current step on DIV at 25 ns seeds the loop, in a 100 ns function run (2.4 GHz, 400 mVpp) on the schematic. It runs outside CI. Commit 1fc321b:
+``make seed`` applies ``benches/seed.patch`` to a copy of the tree: the kick device is removed from the core's netlist and its layout, the core is drawn again, and a 1.2 uA differential current step on DIV (about 1 mV across the mixer loads) 30 ns after enable seeds the loop, in a 110 ns divide run on the drawn core. It runs outside CI. Commit b6b06cb, every band point, amplitude and corner; each cell gives the ratio over the last 20 cycles and when the first divided cycle came:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - First divided cycle
-     - Ratio, last 20 cycles
-     - Cycles over the last 30
+     - Input
+     - 150 mVpp
+     - 400 mVpp
+     - 1200 mVpp
    * - tt
-     - 21.1 ns
-     - 2.0000
-     - 1.9999 to 2.0001
+     - 1.8 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - tt
+     - 2.2 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - tt
+     - 2.6 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
    * - ss_cold
-     - 27.8 ns
-     - 2.0000
-     - 1.9999 to 2.0001
+     - 1.8 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - ss_cold
+     - 2.2 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - ss_cold
+     - 2.6 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
    * - ss_hot
-     - 25.3 ns
-     - 2.0000
-     - 1.9995 to 2.0003
+     - 1.8 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - ss_hot
+     - 2.2 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - ss_hot
+     - 2.6 GHz
+     - 2.0000, 10.3 ns after
+     - 2.0000, before the seed
+     - 2.0000, before the seed
    * - ff_hot
-     - 24.8 ns
-     - 2.0000
-     - 2.0000 to 2.0000
+     - 1.8 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - ff_hot
+     - 2.2 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+   * - ff_hot
+     - 2.6 GHz
+     - 2.0000, before the seed
+     - 2.0000, before the seed
+     - 2.0000, before the seed
 
-At tt the loop starts before the seed at 25 ns, from the enable transient itself; at the other corners it starts within 3 ns of the seed. At commit f430836, with the coupling corner near 140 MHz, the output period at ss_cold still swung by up to 1.4 % around two input periods 75 ns after the seed and the ratio over the last 20 cycles was 1.9989. That beat was the slow offset mode of ``doc/failures.rst``; with the 310 MHz corner the cycles at every corner sit within 0.0005 of two input periods.
+Every run divides. In most the loop started before the seed, from the imbalance that the enable transient leaves on DIV, which is far smaller than 1 mV, and was dividing 5 to 30 cycles before it. At ss_hot, 2.6 GHz and 150 mVpp, the slowest point, it started 10.3 ns after the seed. Before the lattice, at commit c574840, ff_hot at 1.8 GHz did not divide from the seed at 400 and 1200 mVpp.
+
+Late input
+----------
+
+``make late`` applies ``benches/late.patch`` to a copy of the tree: the input starts 40 ns after enable, after the kick has come and gone, as when the oscillator starts after the macro, in a 100 ns divide run on the drawn core with the kick in place. It runs outside CI. Commit 28c20f7; each cell gives the ratio over the last 20 cycles and the time from the input's start to the first divided cycle:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input
+     - 150 mVpp
+     - 400 mVpp
+     - 1200 mVpp
+   * - tt
+     - 1.8 GHz
+     - 2.0000, 2.5 ns
+     - 2.0000, 2.5 ns
+     - 2.0000, 2.5 ns
+   * - tt
+     - 2.2 GHz
+     - 2.0000, 2.1 ns
+     - 2.0000, 2.1 ns
+     - 2.0000, 1.1 ns
+   * - tt
+     - 2.6 GHz
+     - 2.0000, 1.8 ns
+     - 2.0000, 1.8 ns
+     - 2.0000, 1.8 ns
+   * - ss_cold
+     - 1.8 GHz
+     - 2.0000, 2.5 ns
+     - 2.0000, 2.5 ns
+     - 2.0000, 2.5 ns
+   * - ss_cold
+     - 2.2 GHz
+     - 2.0000, 2.1 ns
+     - 2.0000, 2.1 ns
+     - 2.0000, 1.2 ns
+   * - ss_cold
+     - 2.6 GHz
+     - 2.0000, 2.6 ns
+     - 2.0000, 1.8 ns
+     - 2.0000, 1.8 ns
+   * - ss_hot
+     - 1.8 GHz
+     - 2.0000, 2.5 ns
+     - 2.0000, 2.5 ns
+     - 2.0000, 2.5 ns
+   * - ss_hot
+     - 2.2 GHz
+     - 2.0000, 3.0 ns
+     - 2.0000, 2.1 ns
+     - 2.0000, 2.1 ns
+   * - ss_hot
+     - 2.6 GHz
+     - 2.0000, 23.4 ns
+     - 2.0000, 4.9 ns
+     - 2.0000, 4.1 ns
+   * - ff_hot
+     - 1.8 GHz
+     - 2.0000, 2.4 ns
+     - 2.0000, 2.4 ns
+     - 2.0000, 2.4 ns
+   * - ff_hot
+     - 2.2 GHz
+     - 2.0000, 2.9 ns
+     - 2.0000, 3.0 ns
+     - 2.0000, 2.9 ns
+   * - ff_hot
+     - 2.6 GHz
+     - 2.0000, 3.3 ns
+     - 2.0000, 1.7 ns
+     - 2.0000, 1.7 ns
+
+Every run divides, starting by itself within 5 ns of the input except at ss_hot, 2.6 GHz and 150 mVpp (23.4 ns). At commit c574840 ff_hot at 1.8 GHz never divided with the input after enable (D3-1).
 
 Crossing runs
 -------------
@@ -596,8 +741,11 @@ Each is a patch in ``tests/faults/`` that signoff applies to a copy of the proje
    * - ``layout_lo_via.patch``: the via1 at the start of the LO stack beside the quad is left out
      - ``signoff/core.toml``
      - LVS, with LOP and LON unmatched
+   * - ``model_lag_load.patch``: the lag stage's load resistors drawn 10 um long instead of 7 um, the core redrawn
+     - ``signoff/orrmill.toml``
+     - ``model_fit_band`` row, the fitted model's upper edge at 400 mVpp 2.555 GHz at ss_hot against at least 2.6 GHz (``model_fit`` bench on a patched copy, commit 28c20f7)
 
 Measurement tests
 -----------------
 
-``make test`` runs the pytest cases of the measurement code and of the behavioural loop: sinusoids of known ratio and swing (a swing off by a factor of 2 or of the square root of 2 fails), a 3-to-1 divider that must read 3, swapped differential polarity, worst-case picks in both orders, truncated and garbled raw files that must fail, outputs that never divide, which must give no ratio, residual or settle time, phase labels taken from wake file names, known lags for the regeneration figures, a 4-to-1 toggle against 3-to-1 and 6-to-1 for the flip-flop, known phase margins for the buffer stability measure, and a one-pole loop that must never divide.
+``make test`` runs the pytest cases of the measurement code and of the behavioural loop: sinusoids of known ratio and swing (a swing off by a factor of 2 or of the square root of 2 fails), a 3-to-1 divider that must read 3, swapped differential polarity, worst-case picks in both orders, truncated and garbled raw files that must fail, outputs that never divide, which must give no ratio, residual or settle time, phase labels taken from wake file names, known lags for the regeneration figures, a 4-to-1 toggle against 3-to-1 and 6-to-1 for the flip-flop, known phase margins for the buffer stability measure, a one-pole loop that must never divide, the start window of the behavioural loop against its divided band and a lattice zero that must widen it, the state equations against the loop's response with a lag zero, the Verilog-A model against the behavioural loop (a one-pole loop that never divides, ratio and swing at 2.4 GHz, verdicts just inside and outside both band edges, the delay, linear drive and lag zero), the model fit on data made by the model itself (parameters recovered within 1 %, gain moved both ways by the measured regeneration, missing and garbled data), the transistor bracket search on a synthetic edge, and the band map's edge search on synthetic maps with a fake signoff that fails in each way it can.

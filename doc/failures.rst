@@ -176,7 +176,7 @@ The kick is also weaker (xkick at L = 1 um instead of 0.15 um). With the loop st
 Regeneration gain lost at ss_hot
 --------------------------------
 
-At ss_hot the regeneration gain is the lowest of the corners, and the loss grows with frequency. On the schematic with the lattice (regeneration deck with the lag stage and follower nets saved, commit of the lattice at its first sizes), the loop gain at ss_hot against tt is 0.96 at 1.2 GHz input and 0.84 at 2.6 GHz. Taken stage by stage at 2.6 GHz:
+At ss_hot the regeneration gain was the lowest of the corners, and the loss grows with frequency. On the schematic at the sizes of commit b6b06cb (regeneration deck with the lag stage and follower nets saved), the loop gain at ss_hot against tt is 0.98 at 1.2 GHz input and 0.86 at 2.6 GHz. Taken stage by stage at 2.6 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -186,28 +186,73 @@ At ss_hot the regeneration gain is the lowest of the corners, and the loss grows
      - ss_hot
      - ss_hot against tt
    * - mixer and DIV (DIV over LO)
-     - 1.059
-     - 0.943
+     - 1.111
+     - 0.986
      - 0.89
    * - lattice (gate over DIV)
-     - 0.835
-     - 0.832
-     - 1.00
-   * - lag stage (output over gate)
-     - 3.18
-     - 2.98
-     - 0.94
-   * - followers
-     - 0.857
-     - 0.836
+     - 0.825
+     - 0.810
      - 0.98
+   * - lag stage (output over gate)
+     - 3.64
+     - 3.61
+     - 0.99
+   * - followers
+     - 0.859
+     - 0.826
+     - 0.96
    * - coupling to the quad's gates
      - 0.779
      - 0.803
      - 1.03
 
 - The mixer loses 9 to 11 % at every frequency. Its conversion follows (gm/I) of the quad times I_tail R_L. gm/I falls as 1/T from 27 to 105 C (to 0.79), while I_tail R_L rises only to 1.15 of tt, not to the 1.26 of absolute temperature, because the bias core runs in moderate inversion (bias scaling table of the design review).
-- The lag stage gains 4 % at 1.2 GHz but loses 6 % at 2.6 GHz: its output pole is slower with the resistors and capacitors high and hot, and the same holds for DIV's pole.
-- The followers lose 2 %. Their outputs sit at 0.39 V at ss_hot against 0.62 V at tt, and in the divided state their sinks leave saturation at the lag stage's troughs, which clips the LO swing but does not enter the small-signal gain that decides the start.
+- DIV's pole and the lag stage's output pole are slower with the resistors and capacitors high and hot, so the mixer's and the lag stage's losses grow with frequency. At the first lattice sizes (lag tail at 1 mA) the lag stage read 1.04 of tt at 1.2 GHz and 0.94 at 2.6 GHz.
+- The followers lose 4 %. Their outputs sit at 0.30 V at ss_hot against 0.54 V at tt, so the sinks are near the edge of saturation at rest and leave it at the lag stage's troughs in the divided state, which clips the LO swing.
 
-Fix: no stage alone can be made to track, so the loop gain is set so that ss_hot keeps a regeneration gain above 1.5 at 2.6 GHz while tt stays below 2.0, and the poles were made faster so that ss_hot's upper edge clears 2.6 GHz at 150 mVpp. The spread itself would shrink with a bias core in weak inversion, which bias_startup attempts 4 and 5 showed to cost start-up time.
+Fix: the lag tail was raised from 1 to 1.2 mA and the lag stage's poles made faster, which lifts ss_hot's gain to 1.54 at 2.6 GHz on the drawn core (model bench, loop broken at DIV). More tail current does not help further: at 1.36 mA the followers' outputs fall to 0.22 V at ss_hot and their gain to 0.78.
+
+Regeneration gain low at ff_hot
+-------------------------------
+
+With the lattice the lowest gain moved to ff_hot. On the drawn core (model bench, commit 28c20f7) the regeneration gain at 2.6 GHz is 1.83 (tt), 1.78 (ss_cold), 1.54 (ss_hot) and 1.39 (ff_hot), against a design target of 1.5 to 2.0. The loop divides from a small seed at every band point and corner all the same (seed run), because the lattice's window no longer rests on that gain at the band's ends.
+
+Cause, from the same stage table at ff_hot (schematic, 2.6 GHz): the lag stage gives 2.90 against 3.64 at tt, the coupling 0.750 against 0.779 and the mixer 1.058 against 1.111. The lag pair runs at 30 uA/um at tt and 1.25 times that at ff_hot, well into strong inversion, so its gm grows more slowly than its current while its load follows the low resistor corner. The quad's gates are largest and the coupling capacitors smallest at ff_hot.
+
+Resizes tried on the schematic, regeneration gain at 2.6 GHz at tt, ss_cold, ss_hot and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from commit b6b06cb
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - none
+     - 2.23
+     - 2.16
+     - 1.92
+     - 1.69
+   * - lag pair 30 um
+     - 2.16
+     - 2.12
+     - 1.86
+     - 1.81
+   * - lag pair 30 um, tail 1.36 mA
+     - 2.24
+     - 2.25
+     - 1.71
+     - 1.83
+   * - lag pair 30 um, followers 40 um, lag load 8 um
+     - 2.28
+     - 2.27
+     - 1.96
+     - 1.84
+   * - lag pair 24 um, lag load 8 um, sinks 50 um
+     - 2.28
+     - 2.26
+     - 1.83
+     - 1.78
+
+The drawn core reads 0.80 to 0.83 of the schematic at every corner, so the third change would give about 1.51 at ff_hot and 1.57 at ss_hot. It needs the lag pair's and the followers' arrays redrawn: at four fingers the 30 um lag pair is 2.5 um taller and no longer fits between the quad and the sinks, and at eight fingers the 40 um followers' deep n-wells would lie 4.3 um apart against the 6.3 um that the rules ask (both worked out from the layout script's geometry, not drawn). That has not been done; the gain target stays open in ``signoff/pending`` (``regeneration-spread``).

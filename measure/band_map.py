@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.loop import divided_runs
+
 from .raw import RawError
 from .waveform import (
     MeasureError,
@@ -76,18 +78,6 @@ class Result:
 
 
 # edge search
-
-def divided_runs(divided):
-    runs = []
-    start = None
-    for index, value in enumerate(list(divided) + [False]):
-        if value and start is None:
-            start = index
-        elif not value and start is not None:
-            runs.append((start, index - 1))
-            start = None
-    return runs
-
 
 @dataclass
 class Edges:

@@ -440,7 +440,7 @@ def model_bands(parameters, amplitudes, start, sweep=SWEEP, divider=model_divide
     flags = divider([(parameters, f_in, amplitude) for amplitude in amplitudes for f_in in grid], start)
     answers, brackets = {}, {}
     for number, amplitude in enumerate(amplitudes):
-        runs = loop._divided_runs(flags[number * len(grid):(number + 1) * len(grid)])
+        runs = loop.divided_runs(flags[number * len(grid):(number + 1) * len(grid)])
         if not runs:
             answers[amplitude] = loop.BandError("no divided input frequency in the sweep")
             continue
@@ -473,7 +473,7 @@ def model_bands(parameters, amplitudes, start, sweep=SWEEP, divider=model_divide
 
 
 def is_split(divided):
-    return len(loop._divided_runs(divided)) > 1
+    return len(loop.divided_runs(divided)) > 1
 
 
 def window_split(parameters, start, sweep=SWEEP):

@@ -302,7 +302,7 @@ def bands(sets, amplitude=REFERENCE_AMPLITUDE, seed=1e-3, sweep=SWEEP):
     answers = {}
     for number, _ in enumerate(sets):
         divided = [result.divided for result in results[number * len(grid):(number + 1) * len(grid)]]
-        runs = _divided_runs(divided)
+        runs = divided_runs(divided)
         if not runs:
             answers[number] = BandError("no divided input frequency in the sweep")
             continue
@@ -343,7 +343,7 @@ def _span(first, second):
     return max(first, second) / min(first, second)
 
 
-def _divided_runs(divided):
+def divided_runs(divided):
     runs = []
     start = None
     for index, value in enumerate(list(divided) + [False]):

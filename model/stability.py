@@ -57,16 +57,19 @@ def monodromy(derivative, state, periods, steps=STEPS):
 
 # the divided orbit of the behavioural loop
 
-def loop_equations(parameters, f_in, amplitude, scale):
+def used_system(parameters, f_in, scale):
+    # the state equations in input periods, without the states that the parameters leave out
     matrix, forcing, readout = _system(parameters, scale)
     used = [0, *range(1, 1 + len(parameters.lag_poles))]
     if parameters.delay:
         used.append(3)
     if parameters.coupling_corner:
         used.append(4)
-    matrix = matrix[np.ix_(used, used)] / f_in
-    forcing = forcing / f_in
-    readout = readout[used]
+    return matrix[np.ix_(used, used)] / f_in, forcing / f_in, readout[used]
+
+
+def loop_equations(parameters, f_in, amplitude, scale):
+    matrix, forcing, readout = used_system(parameters, f_in, scale)
 
     def derivative(state, phase):
         # state is one vector or a matrix of them as columns
@@ -74,7 +77,7 @@ def loop_equations(parameters, f_in, amplitude, scale):
         slope[0] += forcing * drive(parameters, amplitude, math.cos(2 * math.pi * phase)) * np.tanh(readout @ state)
         return slope
 
-    return derivative, len(used)
+    return derivative, len(readout)
 
 
 def multipliers(parameters, f_in=REFERENCE_INPUT, amplitude=REFERENCE_AMPLITUDE, scale=1.0, seed=1e-3):
@@ -110,19 +113,13 @@ def start_multipliers(parameters, f_in=REFERENCE_INPUT, amplitude=REFERENCE_AMPL
     loop starts dividing by itself. A real one above 1, or a complex pair outside the
     unit circle, grows at or near the input frequency instead (the quad held to one
     side), and with none outside the circle the state at rest is stable."""
-    matrix, forcing, readout = _system(parameters, scale)
-    used = [0, *range(1, 1 + len(parameters.lag_poles))]
-    if parameters.delay:
-        used.append(3)
-    if parameters.coupling_corner:
-        used.append(4)
-    matrix = matrix[np.ix_(used, used)] / f_in
-    coupling = forcing / f_in * np.outer(np.eye(len(used))[0], readout[used])
+    matrix, forcing, readout = used_system(parameters, f_in, scale)
+    coupling = forcing * np.outer(np.eye(len(readout))[0], readout)
 
     def derivative(state, phase):
         return matrix @ state + drive(parameters, amplitude, math.cos(2 * math.pi * phase)) * (coupling @ state)
 
-    values = np.linalg.eigvals(advance(derivative, np.eye(len(used)), 0.0, 1))
+    values = np.linalg.eigvals(advance(derivative, np.eye(len(readout)), 0.0, 1))
     return values[np.argsort(-np.abs(values))]
 
 

@@ -26,7 +26,7 @@ from model.loop import (
     BandError,
     ParameterError,
     Result,
-    _divided_runs,
+    divided_runs,
     _span,
     load_parameters,
     loop_gain,
@@ -244,7 +244,7 @@ def _grid(runner, parameters, scale, amplitude, seed, frequencies):
 def _band(runner, parameters, scale, amplitude, seed, sweep):
     grid = np.geomspace(*sweep)
     divided = _grid(runner, parameters, scale, amplitude, seed, grid)
-    runs = _divided_runs(divided)
+    runs = divided_runs(divided)
     if not runs:
         raise BandError("no divided input frequency in the sweep")
     first, last = max(runs, key=lambda span: span[1] - span[0])
@@ -306,7 +306,7 @@ def window_split(parameters, amplitude=REFERENCE_AMPLITUDE, workers=1, scale=1.0
         runner = _Runner(osdi, folder, workers)
         grid = np.geomspace(*sweep)
         divided = _grid(runner, parameters, scale, amplitude, seed, grid)
-        runs = _divided_runs(divided)
+        runs = divided_runs(divided)
         if not runs:
             raise BandError("no divided input frequency in the sweep")
         window = max(runs, key=lambda span: span[1] - span[0])

@@ -1,6 +1,6 @@
 # Orrmill
 
-Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, built as a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The loop's phase is designed: the mixer's load pole and the lag stage's input and output poles, each near 0.12 to 0.19 of the output period, give the loop the lag that a one-pole loop lacks, and the lag stage makes up their loss of gain. The coupling high-pass at the LO gates sits near 310 MHz for the differential signal, which damps a slow offset mode of the DC-coupled lag stage and followers. Without input the loop gain is zero, so the macro gives an output only while the input drives it. The radar switches the macro off between chirps, and a constant-gm bias with a precharge and a deterministic kick wakes it in a defined time.
+Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, built as a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The loop's phase is designed: the mixer's load pole, the lag stage's input lattice and its output pole give the loop the lag that a one-pole loop lacks, and the lag stage makes up their loss of gain. The lattice crosses each lag input capacitor to the other side's DIV, so its right half-plane zero adds lag without loss and the loop starts from a small seed at every band point and corner; the kick only sets the wake time. The coupling high-pass at the LO gates sits near 310 MHz for the differential signal, which damps a slow offset mode of the DC-coupled lag stage and followers. Without input the loop gain is zero, so the macro gives an output only while the input drives it. The radar switches the macro off between chirps, and a constant-gm bias with a precharge and a deterministic kick wakes it in a defined time.
 
 ```
              C_in (board)                                      to flip-flop clock pins
@@ -59,12 +59,17 @@ The CI run of commit 2593ee9 on a clean clone, with an empty HOME, took 1590 s o
     make run     # the whole divider at typical: prints ratio, swing and power
     make test    # the measurement code's and the behavioural loop's tests
 
-Both commands install the Python packages they need (numpy and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, and the layout needs Magic. `make run` draws the core first, because the whole-circuit runs simulate its extraction.
+Both commands install the Python packages they need (numpy, scipy, matplotlib and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, and the Verilog-A model needs OpenVAF. `make run` draws the core first, because the whole-circuit runs simulate its extraction.
 
     make layout  # build/layout/divider_core.gds from layout/divider_core.tcl
-    make seed    # the small-seed run without the kick, at every corner, outside CI
+    make model   # build/model/orrmill.osdi from model/orrmill.va, with OpenVAF
+    make seed    # the band points from a 1 mV seed with the kick removed, every corner, outside CI
+    make late    # the band points with the input applied 40 ns after enable, every corner, outside CI
+    make band    # the transistor band map: edges at 150, 400 and 1200 mVpp with phase sweeps, outside CI
+    make model-sweep   # the Verilog-A model's edges against amplitude, with the band map's points
     python3 -m model.loop   # the behavioural loop's band at the hot corners' scalings
     python3 -m model.stability   # Floquet multipliers of the loop's divided orbit against L and the coupling corner
+    python3 -m model.stability --start   # the window in which a small seed grows, against L and the lattice zero
 
 The project is signed off by the `signoff` command, a tool that the project needs on the machine. It runs every bench at every corner and holds each figure to the specification (`make signoff`, or `signoff run signoff/orrmill.toml`), and `signoff run signoff/core.toml` judges the drawn core (DRC, LVS, extraction and its own row). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -84,12 +89,12 @@ The project is signed off by the `signoff` command, a tool that the project need
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a file: `input_buffer`, `mixer`, `feedback`, `divider_core`, `output_buffer`, `bias` with `reference_buffer` and `bias_logic`, and the analog top `orrmill` |
-| `benches/` | ngspice decks on the whole circuit, sharing `fixture.sp` and `drive.sp`; `core.sp` on the drawn core alone; `seed.patch` for the seed run; `load_pole.sp` and `harmonic.sp` for records that no row judges |
+| `benches/` | ngspice decks on the whole circuit, sharing `fixture.sp` and `drive.sp`; `core.sp` on the drawn core alone; `seed.patch` and `late.patch` for the seed and late-input runs; `load_pole.sp`, `harmonic.sp` and `values.sp` for records that no row of the sign-off judges |
 | `layout/` | the Magic script of the divider core and its picture script |
-| `model/` | the behavioural loop (`loop.py`) and the stability of its divided orbit (`stability.py`) |
-| `measure/` | measurement code that reads ngspice raw files and prints the figures |
-| `signoff/` | the locked limits, the whole-circuit configuration `orrmill.toml`, the drawn core's `core.toml`, the pending list, and in `crossings/` the configuration of the crossing runs (outside CI) |
+| `model/` | the behavioural loop (`loop.py`), the stability of its divided orbit and of its rest state (`stability.py`), the Verilog-A model (`orrmill.va`) and its ngspice runs (`va.py`), the fit to the drawn core (`fit.py`), the `model` command bench (`bench.py`) with its decks in `decks/`, and the model sweep (`sweep.py`) |
+| `measure/` | measurement code that reads ngspice raw files and prints the figures, and the band map and start runs (`band_map.py`) |
+| `signoff/` | the locked limits, the whole-circuit configuration `orrmill.toml`, the drawn core's `core.toml`, the pending list, in `crossings/` the configuration of the crossing runs and in `records/` that of the device values (both outside CI) |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes, attempt records, results generator and the layout picture |
 
-The measurement code and the behavioural loop use numpy alone; scipy is not needed.
+The measurement code and the behavioural loop use numpy alone. The model fit uses scipy, and the band map and model sweep plot with matplotlib.

@@ -123,7 +123,7 @@ The gains agree within 0.6 %. The lag at 3 f_out of the AC run, with the input s
 
 ### Fit
 
-`fit.py` fits the gain, the load pole, the two lag poles and the all-pass delay together with scipy's `least_squares`, the gain and the time constants on a log scale. The delay is fitted with them because the path lags more at 3 f_out than two real poles and the coupling can give: with the delay held at zero the fitted path lagged 12 to 25 degrees too little at 3 f_out (tt, commit c574840), and with the lag input capacitors crossed to the opposite DIV the path's lag at 3 f_out passes 180 degrees. `fit(measurements, delay=False)` holds it at zero. The coupling corner and I_tail R_L are measured. The switching voltage is held at 0.15 V, because the path gain that follows from L cancels it. The RF drive is limited with rf_limit held at 1, because the RF pair steers no more than its tail and conversion ratios show only rf_peak / rf_limit, and rf_peak is fitted to the mixer's conversion at 150 and 1200 mVpp against that at 400 mVpp.
+`fit.py` fits the gain, the load pole, the two lag poles and the lattice zero of the first lag pole together with scipy's `least_squares`, the gain and the time constants on a log scale and the zero as a share of its pole, from 0 to 0.98. The zero is fitted with them because the lattice at the lag stage's input makes the path lag more at 3 f_out than two real poles and the coupling can give: the path's lag at 3 f_out passes 180 degrees. An all-pass delay in its place fits the same readings with a second lag pole of 6 to 19 ps, which stands for no node of the circuit. `fit(measurements, zero=False)` holds the zero at nought. The coupling corner and I_tail R_L are measured. The switching voltage is held at 0.15 V, because the path gain that follows from L cancels it. The RF drive is limited with rf_limit held at 1, because the RF pair steers no more than its tail and conversion ratios show only rf_peak / rf_limit, and rf_peak is fitted to the mixer's conversion at 150 and 1200 mVpp against that at 400 mVpp.
 
 The residuals fall into four groups, and each group weighs as much as any other however many points it holds, so that no single reading sets the upper edge.
 
@@ -138,7 +138,7 @@ The loop group carries the loop between the mixer's current and the LO gates, on
 
 ### Starts and judging
 
-The transistor runs start from power-down with the input running and raise EN at 5 ns, as the divide bench does, and the kick seeds them. Each record ends 15 ns after the kick plus 44 input periods, so that the judged 20 output cycles and a few spare follow the loop's settling. The model starts from rest with the input running. A differential seed of the size of the kick's DIV step (signed) is put on DIV at the kick's time after enable, with the drive at its crest, and the model's record has the same length from its start. Both are judged by `measure.waveform.divide_ratio`, the transistors on OUTP - OUTN against INP - INN and the model on DIV against its drive, and a run is divided when the ratio lies within 1.999 to 2.001. A run that gives no ratio is not divided. The model is integrated by `model.loop.simulate`, many cases side by side.
+The transistor runs start from power-down with the input running and raise EN at 5 ns, as the divide bench does, and the kick seeds them. Each record ends 15 ns after the kick plus 44 input periods, so that the judged 20 output cycles and a few spare follow the loop's settling. The model starts from rest with the input running. A differential seed of the size of the kick's DIV step (signed) is put on DIV at the kick's time after enable, with the drive at its crest, and the model's record has the same length from its start. Both are judged by `measure.waveform.divide_ratio`, the transistors on OUTP - OUTN against INP - INN and the model on DIV against its drive, and a run is divided when the ratio lies within 1.999 to 2.001. A run that gives no ratio is not divided. The window at 400 mVpp, whose upper edge is held against the transistors, comes from the compiled Verilog-A model in ngspice (`va.deck`, one run folder a case under the bench's folder, at most N runs side by side), seeded and judged as above. The windows at the other amplitudes and the split come from the same equations in `model.loop.simulate`, many cases side by side, because the split alone takes about a thousand runs. At the fitted sets the two give the same edges at 400 mVpp to the fourth digit (3.0654 GHz at ss_hot, commit 28c20f7).
 
 ### Model window and split
 
@@ -158,7 +158,7 @@ The upper edge is searched in rounds of N runs side by side. The first round pla
 | lag_fout_F_deg, lag_3fout_F_deg | DIV to LO lag at f_out and 3 f_out |
 | rf_fundamental_*_mv, rf_peak_*_mv | differential RF at the mixer's gates, its fundamental and its peak |
 | kick_ns, kick_step_mv | the kick's time after enable and its DIV step |
-| gain, load_pole_ps, lag_pole_1_ps, lag_pole_2_ps, delay_ps, rf_peak | fitted parameters |
+| gain, load_pole_ps, lag_pole_1_ps, lag_pole_2_ps, lag_zero_ps, rf_peak | fitted parameters |
 | fit_* | the fitted model's error against each reading, in the unit of its name |
 | split_gain, split_margin_pct | gain at which the window splits, and how far the fitted gain lies below it |
 | model_low_ghz, model_high_ghz, model_low_A_ghz, model_high_A_ghz | the model's window at 400 mVpp and at A mVpp |
@@ -230,11 +230,11 @@ Band edges at 400 mVpp from a 1 mV seed, default parameters unless named (`pytho
 | ss_hot | 1.31 | 1.098 to 2.680 GHz | 1.098 to 2.680 GHz | not run |
 | ff_hot | 0.81 | 1.791 to 4.330 GHz | 1.791 to 2.655 GHz | not run |
 | tt, coupling corner 300 MHz | 1.00 | 1.507 to 3.540 GHz | 1.507 to 3.540 GHz | not run |
-| tt, fitted by the model bench | 1.00 | 1.256 to 3.678 GHz | 1.256 to 3.678 GHz | not run |
+| tt, an early fit with an all-pass delay in place of the lattice zero | 1.00 | 1.256 to 3.678 GHz | 1.256 to 3.678 GHz | not run |
 
 With the default parameters the upper edges do not agree within 2% at tt and ff_hot, and the model is not the cause. Its own waveforms judged by the rule of `loop.py` (each of the last 20 output cycles within 2% of two input periods) give the edges of `loop.band` to the last digit, and the lower edges agree under either rule. The difference lies in the ratio rule. From about 2.1 to 2.8 GHz at tt the default loop does not settle into a clean divided state but carries a beat of seven output cycles, the offset mode of the orbit stability section, whose cycles last 1.966 to 2.023 input periods. Each cycle lies within 2%, so `loop.py` counts the run as divided. The mean over 20 cycles is not taken over a whole number of beats, however, and lies anywhere from 1.9988 to 2.0017 depending on the phase of the beat at the end of the record. At 2.482 GHz both models give 1.99893, below 1.999, so the ratio rule splits the window there and its widest run ends at 2.389 GHz. At 2.4 GHz both give 1.99901, inside the limit by 1e-5 only. At ss_hot no sweep frequency happens to fall on a failing phase. With the coupling corner at 300 MHz the orbit is stable (largest multiplier 0.75 at an L of 1.9) and the two bands agree exactly. The transistor benches judge a beat with the same rule, so the upper edge of a loop that beats depends on where its band is sampled.
 
-Split gains of the default sets: 2.019 at tt (1.063 times the set's gain), 1.912 at ss_hot (1.006) and 2.381 at ff_hot (1.253), each in units of the gain field at the set's scale. At tt and ff_hot the window at the set's own gain has already lost its upper part to the beat, so these are splits of the remaining window. The three corners took 628 s on one core. The set that the model bench fitted at tt (L of 2.00, a delay of 210 ps, a coupling corner of 266 MHz) has no beat, so the two rules give one window, and it splits at a gain of 4.48, 2.24 times its own (933 s on one core).
+Split gains of the default sets: 2.019 at tt (1.063 times the set's gain), 1.912 at ss_hot (1.006) and 2.381 at ff_hot (1.253), each in units of the gain field at the set's scale. At tt and ff_hot the window at the set's own gain has already lost its upper part to the beat, so these are splits of the remaining window. The three corners took 628 s on one core. The early fit at tt in the table (L of 2.00, a delay of 210 ps, a coupling corner of 266 MHz) has no beat, so the two rules give one window, and it splits at a gain of 4.48, 2.24 times its own (933 s on one core).
 
 ### Tests
 
