@@ -274,6 +274,69 @@ Divide bench on the drawn core, started from enable with the kick, commit b6b06c
 
 The same run divides at 1.4, 1.6, 2.8 and 3.0 GHz at tt (``band_wide``), and at 2.4 GHz and 100 mVpp at every corner (``lock_100mv``, worst 1.9999). Before the lattice, at commit 1fc321b, every band point also read within 0.0001 of 2 from the band row's single enable phase, while at ff_hot and 1.8 GHz one phase in eight never divided (D3-1).
 
+Band map
+--------
+
+``make band`` on the drawn core at commit 28c20f7 (divide bench, from enable with the kick, 60 ns): the divided band at each corner and amplitude, found at enable phase 0 on a 0.2 GHz grid from 1.0 to 4.0 GHz and bisected to 0.05 GHz at each edge, then run from all eight enable phases at the innermost divided point of each edge and at the first undivided point outside it. Each edge cell gives the edge, how many phases divide there, and how many divide at the point outside. The picture ``doc/band_map.png`` is written by the same command. The sweep took 96 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude
+     - Lower edge
+     - Upper edge
+   * - tt
+     - 150 mVpp
+     - 1.10 GHz (6 of 8; 0 of 8 at 1.05)
+     - 3.25 GHz (8 of 8; 0 of 8 at 3.30)
+   * - tt
+     - 400 mVpp
+     - 1.15 GHz (8 of 8; 0 of 8 at 1.10)
+     - 3.65 GHz (8 of 8; 0 of 8 at 3.70)
+   * - tt
+     - 1200 mVpp
+     - 1.15 GHz (7 of 8; 0 of 8 at 1.10)
+     - 3.70 GHz (8 of 8; 0 of 8 at 3.75)
+   * - ss_cold
+     - 150 mVpp
+     - 1.60 GHz (8 of 8; 1 of 8 at 1.55)
+     - 2.90 GHz (8 of 8; 7 of 8 at 2.95)
+   * - ss_cold
+     - 400 mVpp
+     - 1.35 GHz (1 of 8; 2 of 8 at 1.30)
+     - 3.30 GHz (8 of 8; 0 of 8 at 3.35)
+   * - ss_cold
+     - 1200 mVpp
+     - 1.50 GHz (2 of 8; 0 of 8 at 1.45)
+     - 3.35 GHz (7 of 8; 0 of 8 at 3.40)
+   * - ss_hot
+     - 150 mVpp
+     - 1.10 GHz (7 of 8; 0 of 8 at 1.05)
+     - 2.65 GHz (8 of 8; 0 of 8 at 2.70)
+   * - ss_hot
+     - 400 mVpp
+     - 1.10 GHz (5 of 8; 3 of 8 at 1.05)
+     - 2.95 GHz (8 of 8; 0 of 8 at 3.00)
+   * - ss_hot
+     - 1200 mVpp
+     - 1.10 GHz (8 of 8; 3 of 8 at 1.05)
+     - 3.00 GHz (6 of 8; 0 of 8 at 3.05)
+   * - ff_hot
+     - 150 mVpp
+     - 1.45 GHz (5 of 8; 0 of 8 at 1.40)
+     - 3.15 GHz (8 of 8; 0 of 8 at 3.20)
+   * - ff_hot
+     - 400 mVpp
+     - 1.50 GHz (5 of 8; 3 of 8 at 1.45)
+     - 3.70 GHz (8 of 8; 0 of 8 at 3.75)
+   * - ff_hot
+     - 1200 mVpp
+     - 1.50 GHz (2 of 8; 2 of 8 at 1.45)
+     - 3.80 GHz (8 of 8; 0 of 8 at 3.85)
+
+At the worst corners the band runs from 1.60 GHz (ss_cold) to 2.65 GHz (ss_hot) at 150 mVpp and from 1.50 GHz (ff_hot) to 2.95 GHz (ss_hot) at 400 mVpp, so 1.8 to 2.6 GHz is covered at every amplitude, with 2 % to spare at ss_hot and 150 mVpp. The upper edges hold from nearly every phase and no phase divides beyond them, except at ss_cold and 150 mVpp, where 7 of 8 phases still divide at 2.95 GHz, 0.05 GHz above the edge found at phase 0, so that edge is set by the phase it was searched at. The lower edges are ragged. Below the window in which a small seed grows, the divided state still exists, and the kick reaches it from some enable phases and not others, so 1 to 8 phases divide at the lower edge and up to 3 below it. The band points themselves start from a small seed and from every phase (band row, seed and late-input runs above), so the kick sets the time there and not whether the loop divides.
+
 Regeneration
 ------------
 
