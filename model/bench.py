@@ -696,6 +696,7 @@ def report_fit(result):
     figure("lag_pole_1_ps", 1e12 * parameters.lag_poles[0])
     figure("lag_pole_2_ps", 1e12 * parameters.lag_poles[1])
     figure("lag_zero_ps", 1e12 * parameters.lag_zero)
+    figure("lag_load", parameters.lag_load)
     figure("rf_peak", parameters.rf_peak)
     for name, value in result.residuals.items():
         figure(f"fit_{name}", value)

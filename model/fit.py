@@ -31,6 +31,8 @@ COUPLING_BAND = (5e6, 1e9)
 TIME_CONSTANT_BOUNDS = (5e-12, 2e-9)
 # the lattice zero as a share of the first lag pole: C_x / (C + C_x) lies below 1
 ZERO_BOUNDS = (0.0, 0.98)
+# R_L over the lag stage's input resistance
+LOAD_BOUNDS = (1e-3, 20.0)
 RF_PEAK_BOUNDS = (0.05, 200.0)
 
 
@@ -112,8 +114,18 @@ def path_response(parameters, frequency):
     return value
 
 
+def impedance_response(parameters, frequency):
+    # DIV's impedance over R_L, with the lag stage's input RC as a load
+    s = 2j * np.pi * np.asarray(frequency)
+    value = 1 + s * parameters.load_pole
+    if parameters.lag_load:
+        first = parameters.lag_poles[0]
+        value = value + s * parameters.lag_load * first / (1 + s * first)
+    return 1 / value
+
+
 def loop_response(parameters, frequency):
-    return pole(frequency, parameters.load_pole) * path_response(parameters, frequency)
+    return impedance_response(parameters, frequency) * path_response(parameters, frequency)
 
 
 def regeneration(parameters, f_in):
@@ -135,7 +147,8 @@ def path_lag(parameters, frequency):
 
 
 def load_lag(parameters, frequency):
-    return np.degrees(np.arctan(2 * np.pi * np.asarray(frequency, dtype=float) * parameters.load_pole))
+    # the impedance lags by less than 90 degrees, so its angle needs no unwrapping
+    return -np.degrees(np.angle(impedance_response(parameters, frequency)))
 
 
 def wrapped(difference):
@@ -237,11 +250,12 @@ def fit_coupling(frequencies, path):
 
 # the fit
 
-def _unpack(values, template):
-    gain, load, first, second = np.exp(values[:4])
-    zero = float(values[4]) * first if len(values) > 4 else 0.0
+def _unpack(values, template, zero):
+    # log gain, log load pole, log lag poles, log lag load, then the zero's share of the first pole
+    gain, load, first, second, lag_load = np.exp(values[:5])
+    share = float(values[5]) if zero else 0.0
     return replace(template, gain=float(gain), load_pole=float(load), lag_poles=(float(first), float(second)),
-                   lag_zero=zero)
+                   lag_zero=share * float(first), lag_load=float(lag_load))
 
 
 class _Targets:
@@ -280,7 +294,7 @@ def _groups(parameters, targets):
 
     grid = targets.impedance_grid
     impedance_errors = np.concatenate((
-        np.log(np.abs(pole(grid, parameters.load_pole)) / targets.impedance) / MAGNITUDE_SPREAD,
+        np.log(np.abs(impedance_response(parameters, grid)) / targets.impedance) / MAGNITUDE_SPREAD,
         (load_lag(parameters, grid) - targets.impedance_lag) / LAG_SPREAD,
     ))
 
@@ -304,7 +318,7 @@ def _weighted(groups):
 
 
 def fit(measurements, zero=True):
-    """Gain, load pole, both lag poles and the lattice zero on the first fitted together at one corner.
+    """Gain, load pole, both lag poles, the lag stage's load on DIV and the lattice zero fitted together at one corner.
 
     Returns a Fit whose parameters carry the measured coupling corner and load swing and the
     drive fitted to the conversions. With zero false the zero is held at nought."""
@@ -330,30 +344,31 @@ def fit(measurements, zero=True):
     start_load = math.tan(min(max(impedance_lag, 0.05), 1.4)) / omega
     start_lag = math.tan(min(max(path_lag_start / 2, 0.05), 1.4)) / omega
 
-    low = [math.log(1e-3)] + [math.log(TIME_CONSTANT_BOUNDS[0])] * 3
-    high = [math.log(1e3)] + [math.log(TIME_CONSTANT_BOUNDS[1])] * 3
+    low = [math.log(1e-3)] + [math.log(TIME_CONSTANT_BOUNDS[0])] * 3 + [math.log(LOAD_BOUNDS[0])]
+    high = [math.log(1e3)] + [math.log(TIME_CONSTANT_BOUNDS[1])] * 3 + [math.log(LOAD_BOUNDS[1])]
     if zero:
         low.append(ZERO_BOUNDS[0])
         high.append(ZERO_BOUNDS[1])
 
-    # the search also starts from an unequal pair of lag poles, and from no zero and a large one
+    # the search also starts from an unequal pair of lag poles, a light and a heavy load, and
+    # from no zero and a large one
     starts = []
     for first, second in ((start_lag, start_lag), (1.6 * start_lag, 0.6 * start_lag)):
-        values = [math.log(measurements.gains[index]), math.log(start_load), math.log(first), math.log(second)]
-        for zero_start in ((0.0, 0.7) if zero else ((),)):
-            starts.append(np.clip(np.append(values, zero_start), low, high))
+        for lag_load in (0.3, 1.5):
+            values = [math.log(measurements.gains[index]), math.log(start_load), math.log(first),
+                      math.log(second), math.log(lag_load)]
+            for zero_start in ((0.0, 0.7) if zero else ((),)):
+                starts.append(np.clip(np.append(values, zero_start), low, high))
 
     def residuals(values):
-        return _weighted(_groups(_unpack(values, template), targets))
+        return _weighted(_groups(_unpack(values, template, zero), targets))
 
     results = [least_squares(residuals, start, bounds=(low, high), xtol=1e-12, ftol=1e-12) for start in starts]
     best = min(results, key=lambda result: result.cost)
     if not best.success:
         raise FitError(f"the fit did not converge: {best.message}")
 
-    parameters = _unpack(best.x, template)
-    if not parameters.lag_zero:
-        parameters = replace(parameters, lag_poles=tuple(sorted(parameters.lag_poles, reverse=True)))
+    parameters = _unpack(best.x, template, zero)
     return Fit(parameters, _residual_table(parameters, measurements, targets, drive_errors), float(best.cost))
 
 
@@ -396,7 +411,7 @@ def synthesize(parameters, inputs=(1.8e9, 2.4e9, 2.6e9), amplitudes=(0.15, 0.4, 
         lags_third=tuple(path_lag(parameters, 3 * outputs)),
         path_ratios=tuple(np.abs(third / path)),
         frequencies=tuple(frequencies),
-        impedance=tuple(resistance * pole(frequencies, parameters.load_pole)),
+        impedance=tuple(resistance * impedance_response(parameters, frequencies)),
         path=tuple(1.5 * path_response(parameters, frequencies)),
         amplitudes=tuple(amplitudes),
         conversions=tuple(drive_fundamental(parameters, amplitude) for amplitude in amplitudes),

@@ -47,6 +47,7 @@ class Parameters:
     load_pole: float = 0.16 * OUTPUT_PERIOD
     lag_poles: tuple = (0.16 * OUTPUT_PERIOD, 0.16 * OUTPUT_PERIOD)
     lag_zero: float = 0.0
+    lag_load: float = 0.0
     delay: float = 0.0
     coupling_corner: float = 75e6
     switching_voltage: float = 0.15
@@ -65,13 +66,14 @@ class Parameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ParameterError(f"{name} must be a positive number, not {value!r}")
-        for name, value in (("lag_zero", self.lag_zero), ("delay", self.delay), ("coupling_corner", self.coupling_corner)):
+        for name, value in (("lag_zero", self.lag_zero), ("lag_load", self.lag_load), ("delay", self.delay),
+                            ("coupling_corner", self.coupling_corner)):
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
                 raise ParameterError(f"{name} must be zero or positive, not {value!r}")
         if any(not math.isfinite(pole) or pole <= 0 for pole in self.lag_poles):
             raise ParameterError(f"lag poles must be positive, not {self.lag_poles}")
-        if self.lag_zero and not self.lag_poles:
-            raise ParameterError("lag_zero needs a lag pole")
+        if (self.lag_zero or self.lag_load) and not self.lag_poles:
+            raise ParameterError("lag_zero and lag_load need a lag pole")
 
 
 @dataclass(frozen=True)
@@ -129,9 +131,19 @@ def drive_fundamental(parameters, amplitude):
     return float(2 * np.mean(drive(parameters, amplitude, np.cos(phase)) * np.cos(phase)))
 
 
+def impedance(parameters, frequency, scale=1.0):
+    # DIV's impedance over R_L: C_L, and the lag stage's input RC as a second branch
+    s = 2j * np.pi * np.asarray(frequency)
+    value = 1 + s * parameters.load_pole * scale
+    if parameters.lag_load:
+        first = parameters.lag_poles[0] * scale
+        value = value + s * parameters.lag_load * first / (1 + s * first)
+    return 1 / value
+
+
 def response(parameters, frequency, scale=1.0):
     s = 2j * np.pi * frequency
-    value = 1 / (1 + s * parameters.load_pole * scale)
+    value = impedance(parameters, frequency, scale)
     for pole in parameters.lag_poles:
         value /= 1 + s * pole * scale
     value *= 1 - s * parameters.lag_zero * scale
@@ -169,10 +181,14 @@ def _system(parameters, scale):
     # states: DIV, lag pole 1, lag pole 2, all-pass, coupling high-pass
     matrix = np.zeros((5, 5))
     unit = np.eye(5)
-    matrix[0, 0] = -1 / (parameters.load_pole * scale)
+    gain = path_gain(parameters)
+    matrix[0, 0] = -(1 + parameters.lag_load) / (parameters.load_pole * scale)
+    if parameters.lag_load:
+        # the current into the lag stage's input RC, whose voltage is lag state 1 over the path gain
+        matrix[0, 1] = parameters.lag_load / (gain * parameters.load_pole * scale)
     forcing = parameters.load_swing / (parameters.load_pole * scale)
 
-    signal = path_gain(parameters) * unit[0]
+    signal = gain * unit[0]
     for index, pole in zip((1, 2), parameters.lag_poles):
         matrix[index] = (signal - unit[index]) / (pole * scale)
         if index == 1 and parameters.lag_zero:

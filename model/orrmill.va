@@ -14,6 +14,7 @@ module orrmill(inp, inn, divp, divn);
     parameter real lag_pole_1 = 133.3e-12 from [0:inf);
     parameter real lag_pole_2 = 133.3e-12 from [0:inf);
     parameter real lag_zero = 0 from [0:inf);
+    parameter real lag_load = 0 from [0:inf);
     parameter real delay = 0 from [0:inf);
     parameter real coupling_corner = 75e6 from [0:inf);
     parameter real switching_voltage = 0.15 from (0:inf);
@@ -26,7 +27,7 @@ module orrmill(inp, inn, divp, divn);
     parameter real reference_input = 2.4e9 from (0:inf);
     parameter real reference_amplitude = 0.4 from (0:inf);
 
-    real fundamental, omega, magnitude, path_gain;
+    real fundamental, omega, magnitude, path_gain, real_part, imaginary_part;
     real phase, crest, drive, lead, lagged, delayed;
     integer k;
 
@@ -41,9 +42,11 @@ module orrmill(inp, inn, divp, divn);
             fundamental = fundamental + 2 * crest * cos(phase) / 512;
         end
 
+        // load and first lag pole as one ladder: (1 + s load_pole)(1 + s lag_pole_1) + s lag_load lag_pole_1
         omega = `M_PI * reference_input;
-        magnitude = 1 / sqrt(1 + pow(omega * load_pole, 2));
-        magnitude = magnitude / sqrt(1 + pow(omega * lag_pole_1, 2));
+        real_part = 1 - pow(omega, 2) * load_pole * lag_pole_1;
+        imaginary_part = omega * (load_pole + lag_pole_1 + lag_load * lag_pole_1);
+        magnitude = 1 / sqrt(pow(real_part, 2) + pow(imaginary_part, 2));
         magnitude = magnitude / sqrt(1 + pow(omega * lag_pole_2, 2));
         if (lag_pole_1 > 0)
             magnitude = magnitude * sqrt(1 + pow(omega * lag_zero, 2));
@@ -56,8 +59,9 @@ module orrmill(inp, inn, divp, divn);
         if (limited)
             drive = rf_limit * tanh(drive / rf_limit);
 
-        // mixer into the load pole
+        // mixer into the load pole, which the lag stage's input RC also loads
         I(divp, divn) <+ V(divp, divn) - load_swing * drive * tanh(V(lo) / switching_voltage);
+        I(divp, divn) <+ lag_load * (V(divp, divn) - V(lag_1) / path_gain);
         I(divp, divn) <+ load_pole * ddt(V(divp, divn));
 
         // common mode held at ground, no differential current

@@ -44,7 +44,7 @@ SPLIT_STEP = 1.05
 SPLIT_STEPS = 20
 SPLIT_TOLERANCE = 0.01
 CARRIED = {
-    "gain", "load_pole", "lag_poles", "lag_zero", "delay", "coupling_corner",
+    "gain", "load_pole", "lag_poles", "lag_zero", "lag_load", "delay", "coupling_corner",
     "switching_voltage", "load_swing", "rf_drive", "rf_peak", "rf_limit",
 }
 
@@ -104,6 +104,7 @@ def instance_parameters(parameters, scale=1.0):
         "lag_pole_1": poles[0] * scale,
         "lag_pole_2": poles[1] * scale,
         "lag_zero": parameters.lag_zero * scale,
+        "lag_load": parameters.lag_load,
         "delay": parameters.delay * scale,
         "coupling_corner": parameters.coupling_corner / scale,
         "switching_voltage": parameters.switching_voltage,

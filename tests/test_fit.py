@@ -16,6 +16,7 @@ from model.fit import (
     Parameters,
     fit,
     fit_coupling,
+    impedance_response,
     load_lag,
     path_lag,
     path_response,
@@ -23,12 +24,13 @@ from model.fit import (
     synthesize,
     write_parameters,
 )
+from model import loop
 from model.loop import OUTPUT_PERIOD, load_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = OUTPUT_PERIOD
 KNOWN = Parameters(
-    gain=1.7, load_pole=0.11 * PERIOD, lag_poles=(0.2 * PERIOD, 0.14 * PERIOD),
+    gain=1.7, load_pole=0.11 * PERIOD, lag_poles=(0.2 * PERIOD, 0.14 * PERIOD), lag_load=0.8,
     coupling_corner=2.2e8, load_swing=0.8, rf_peak=3.0,
 )
 
@@ -44,6 +46,7 @@ def test_fit_returns_the_parameters_that_made_the_data(share):
     assert fitted.load_pole == pytest.approx(truth.load_pole, rel=0.01)
     assert fitted.lag_poles == pytest.approx(truth.lag_poles, rel=0.01)
     assert fitted.lag_zero == pytest.approx(truth.lag_zero, rel=0.01, abs=0.2e-12)
+    assert fitted.lag_load == pytest.approx(truth.lag_load, rel=0.01)
     assert fitted.rf_peak == pytest.approx(truth.rf_peak, rel=0.01)
     assert fitted.coupling_corner == truth.coupling_corner
     assert fitted.load_swing == truth.load_swing
@@ -114,7 +117,8 @@ def test_lags_are_continuous_and_signed():
     phases = -np.degrees(np.unwrap(np.angle(path_response(KNOWN, frequencies))))
     assert lags == pytest.approx(phases, abs=1e-6)
     assert lags[0] < 0 < lags[1] < lags[2]
-    assert load_lag(KNOWN, 1 / (2 * np.pi * KNOWN.load_pole)) == pytest.approx(45)
+    assert load_lag(replace(KNOWN, lag_load=0.0), 1 / (2 * np.pi * KNOWN.load_pole)) == pytest.approx(45)
+    assert impedance_response(KNOWN, frequencies) == pytest.approx(loop.impedance(KNOWN, frequencies))
 
 
 # parameter file

@@ -108,3 +108,17 @@ def test_state_equations_follow_the_response_with_a_lag_zero():
         expected = response(parameters, frequency) * (1 + s * parameters.load_pole)
         expected *= path_gain(parameters) / parameters.switching_voltage
         assert transfer == pytest.approx(expected, rel=1e-9)
+
+
+def test_state_equations_follow_the_response_with_the_lag_load():
+    from model.loop import OUTPUT_PERIOD, _system, path_gain, response
+
+    parameters = Parameters(lag_zero=0.1 * OUTPUT_PERIOD, lag_load=0.9)
+    matrix, forcing, readout = _system(parameters, 1.0)
+    for frequency in (0.3e9, 1.2e9, 3.6e9):
+        s = 2j * np.pi * frequency
+        # from the mixer's output, in units of I_tail, to the LO readout
+        states = np.linalg.solve(s * np.eye(5) - matrix, forcing * np.eye(5)[0])
+        expected = response(parameters, frequency) * parameters.load_swing
+        expected *= path_gain(parameters) / parameters.switching_voltage
+        assert readout @ states == pytest.approx(expected, rel=1e-9)

@@ -89,7 +89,8 @@ def test_beat_at_2g48_fails_the_bench_ratio_in_both_models(osdi, tmp_path):
 
 
 def test_loop_variants_match_loop_py(osdi, tmp_path):
-    variants = [Parameters(delay=30e-12), Parameters(rf_drive="linear"), Parameters(lag_zero=40e-12)]
+    variants = [Parameters(delay=30e-12), Parameters(rf_drive="linear"), Parameters(lag_zero=40e-12),
+                Parameters(lag_load=0.9)]
     references = loop_run([(parameters, 1.0, 2.9e9, 0.4, 1e-3) for parameters in variants])
     results = va._Runner(osdi, tmp_path, 1).run([(parameters, 1.0, 2.9e9, 0.4, 1e-3) for parameters in variants])
     for parameters, result, reference in zip(variants, results, references):
