@@ -180,7 +180,7 @@ Faults
    * - D3-3
      - serious
      - The model's upper edge is ill-conditioned where it is fitted, and DIV's impedance is not one pole.
-     - Gain, load pole, both lag poles and the lattice zero fitted together to the drawn core's regeneration gain and lags at 1.8, 2.4 and 2.6 GHz, DIV's impedance, the DIV to LO path and the RF drive; the model prints its distance from the window split; model and transistors started by the kick's step and judged by the same ratio rule (``model/README.md``).
+     - Gain, load pole, both lag poles, the lag stage's input RC as a load on DIV and the lattice zero fitted together to the drawn core's regeneration gain and lags at 1.8, 2.4 and 2.6 GHz, DIV's impedance, the DIV to LO path and the RF drive; the model prints its distance from the window split; model and transistors started by the kick's step and judged by the same ratio rule (``model/README.md``).
      - ``model`` bench and ``model_agreement`` row at every corner (model agreement table below); ``model_fit_band`` row with its planted fault.
    * - D3-4
      - serious
@@ -412,6 +412,47 @@ Regeneration gain on the drawn core, from the block runs of the ``model`` bench 
      - 207
 
 At 2.4 GHz and 150 and 1200 mVpp the gain reads 1.72 and 2.00 (tt), 1.76 and 1.94 (ss_cold), 1.43 and 1.69 (ss_hot) and 1.17 and 1.53 (ff_hot). The target of 1.5 to 2.0 at 2.6 GHz is met at tt, ss_cold and ss_hot and missed at ff_hot (1.39); the mechanism and the resizes tried are in ``doc/failures.rst`` (regeneration gain low at ff_hot). The lattice's lag shows in the lag at f_out, 94 to 147 degrees at 2.6 GHz against 62 to 101 before it. The loop divides from a small seed at every band point all the same (seed run below).
+
+Model agreement
+---------------
+
+The ``model`` bench fits the loop model to block runs on the drawn core at each corner and finds the whole circuit's upper edge at 400 mVpp around the model's (``model/README.md``). CI run of commit b6c296a; edges in GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fitted gain
+     - Lag load
+     - Model window
+     - Transistor edge
+     - Error
+   * - tt
+     - 1.98
+     - 0.74
+     - 1.299 to 3.786
+     - 3.674
+     - 3.0 %
+   * - ss_cold
+     - 1.93
+     - 0.80
+     - 0.911 to 3.310
+     - 3.296
+     - 0.4 %
+   * - ss_hot
+     - 1.67
+     - 0.75
+     - 0.843 to 2.908
+     - 2.945
+     - 1.3 %
+   * - ff_hot
+     - 1.50
+     - 0.67
+     - 1.643 to 3.953
+     - 3.739
+     - 5.7 %
+
+Every corner is within the 8 % of ``model_agreement``. With DIV's impedance fitted as one pole, the CI run of commit 702c483 read 13.2 % at ss_cold; the lag stage's input RC is now a load on DIV in the model (``doc/failures.rst``, model upper edge high at ss_cold). The model's window lies below the transistors' band map at the lower edge at every corner (for example 0.911 against 1.35 GHz at ss_cold), because the lower edge of the whole circuit is set by the kick and the enable phase as much as by the loop (band map above); only the upper edge is held against the transistors.
 
 Headroom
 --------
@@ -758,7 +799,7 @@ Every function and flip-flop run is within its limits, the function ratio within
 Wake stages
 -----------
 
-From the ``wake`` bench on the drawn core, eight enable phases each, full run of commit 1fc321b.
+From the ``wake`` bench on the drawn core, eight enable phases each, CI run of commit b6c296a. Times from EN; lock is the first of the divided cycles and settled the first within 1 dB of the settled swing.
 
 .. list-table::
    :header-rows: 1
@@ -771,21 +812,35 @@ From the ``wake`` bench on the drawn core, eight enable phases each, full run of
      - LO common mode within 10 mV
    * - tt
      - 8.9 ns
-     - 12.3 ns
-     - 13.8 to 14.5 ns
-     - 13.8 to 14.5 ns
-     - 19.7 ns
+     - 12.4 ns
+     - 10.7 to 11.5 ns
+     - 11.7 to 13.9 ns
+     - 19.5 to 19.6 ns
    * - ss_cold
-     - 20.9 ns
+     - 20.9 to 21.0 ns
      - 26.3 ns
-     - 29.1 to 30.3 ns
-     - 29.1 to 31.9 ns
-     - 37.8 to 37.9 ns
+     - 24.6 to 25.4 ns
+     - 27.4 to 29.2 ns
+     - 37.6 to 37.8 ns
+   * - ss_hot
+     - 11.0 ns
+     - 15.3 ns
+     - 16.0 to 17.6 ns
+     - 16.2 to 18.4 ns
+     - 25.1 to 25.2 ns
+   * - ff_hot
+     - 5.1 ns
+     - 7.7 ns
+     - 6.8 to 7.9 ns
+     - 7.6 to 7.9 ns
+     - 12.8 to 12.9 ns
+
+At tt and ss_cold the loop locks before the kick from every phase, started by the imbalance that the enable transient leaves. At ss_hot it locks 0.7 to 2.3 ns after the kick, and at ff_hot from 0.9 ns before it to 0.2 ns after.
 
 Power-down
 ----------
 
-Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.36 uA at ff_hot, full run of commit 1fc321b.
+Mean VDDA current from 150 to 200 ns with EN low and the input running (``powerdown`` row): 0.36 uA at ff_hot, CI run of commit b6c296a.
 
 Planted faults
 --------------
@@ -800,13 +855,13 @@ Each is a patch in ``tests/faults/`` that signoff applies to a copy of the proje
      - Caught by
    * - ``bias_string_switch.patch``: the gate of the switch that opens the output buffer's gate-bias string in power-down is wired to VDDA
      - ``signoff/orrmill.toml``
-     - ``powerdown`` row, 102 uA at ff_hot against 5 uA (full run of commit 1fc321b)
+     - ``powerdown`` row, 101.96 uA at ff_hot against 5 uA (CI run of commit b6c296a)
    * - ``layout_lo_via.patch``: the via1 at the start of the LO stack beside the quad is left out
      - ``signoff/core.toml``
      - LVS, with LOP and LON unmatched
    * - ``model_lag_load.patch``: the lag stage's load resistors drawn 10 um long instead of 7 um, the core redrawn
      - ``signoff/orrmill.toml``
-     - ``model_fit_band`` row, the fitted model's upper edge at 400 mVpp 2.555 GHz at ss_hot against at least 2.6 GHz (``model_fit`` bench on a patched copy, commit 28c20f7)
+     - ``model_fit_band`` row, the fitted model's upper edge at 400 mVpp 2.518 GHz at ss_hot against at least 2.6 GHz, 2.908 GHz without the fault (CI run of commit b6c296a)
 
 Measurement tests
 -----------------

@@ -171,7 +171,7 @@ A behavioural loop of one load pole and two real lag poles has a window of about
 
 Fix: the lag stage's input network is now a lattice. Each lag input capacitor runs from the pair's gate to the opposite side's DIV (xlagcinp from GATEP to DIVN) instead of to VSSA, so the input section becomes (1 - s R C_x) / (1 + s R (C + C_x)), with C_x the crossed capacitor and C the gate's own capacitance. Its right half-plane zero adds lag at the output frequency without the loss of a pole. In the behavioural loop a zero at 0.8 of the first lag pole widens the start window from 1.44 to 3.52 GHz to 1.09 to 3.39 GHz at L = 1.9 (default poles), because the low edge moves down by a quarter and the high edge by 4 %. The lattice costs no current; it loads DIV with about twice C_x at low frequencies, so the load pole capacitors were cut from 8.3 to 5 um and the lag stage's capacitors trimmed (input 6.5 um, output 5.4 um) to put the window back over the band, and the lag stage's tail raised to 1.2 mA. The crossings run on metal 2 between the sinks' straps, and each DIV rises on metal 3 beside the other side's DIV trunk.
 
-The kick is also weaker (xkick at L = 1 um instead of 0.15 um). With the loop starting from a small seed the kick only sets the time, and a full-strength kick slipped a cycle after the lock at ss_cold and 1.8 GHz (cycle of 3.09 input periods 7 ns after the kick, ratio 2.0007 over the record at enable phase 4), where a kick at L = 0.5 um reads 2.0000. The loop now starts by itself before the kick at every corner (wake bench: lock 24.6 to 25.4 ns at ss_cold, kick at 26.3 ns), so the kick can still hold the LO to one side for a moment, but a state at rest that keeps it there no longer exists at the band points.
+The kick is also weaker (xkick at L = 1 um instead of 0.15 um). With the loop starting from a small seed the kick only sets the time, and a full-strength kick slipped a cycle after the lock at ss_cold and 1.8 GHz (cycle of 3.09 input periods 7 ns after the kick, ratio 2.0007 over the record at enable phase 4), where a kick at L = 0.5 um reads 2.0000. The loop now starts by itself before the kick at tt and ss_cold (wake bench: lock 24.6 to 25.4 ns at ss_cold, kick at 26.3 ns), around it at ff_hot, and 0.7 to 2.3 ns after it at ss_hot (CI run of commit b6c296a). The kick can still hold the LO to one side for a moment, but a state at rest that keeps it there no longer exists at the band points (seed run).
 
 Regeneration gain lost at ss_hot
 --------------------------------
@@ -256,3 +256,14 @@ Resizes tried on the schematic, regeneration gain at 2.6 GHz at tt, ss_cold, ss_
      - 1.78
 
 The drawn core reads 0.80 to 0.83 of the schematic at every corner, so the third change would give about 1.51 at ff_hot and 1.57 at ss_hot. It needs the lag pair's and the followers' arrays redrawn: at four fingers the 30 um lag pair is 2.5 um taller and no longer fits between the quad and the sinks, and at eight fingers the 40 um followers' deep n-wells would lie 4.3 um apart against the 6.3 um that the rules ask (both worked out from the layout script's geometry, not drawn). That has not been done; the gain target stays open in ``signoff/pending`` (``regeneration-spread``).
+
+Model upper edge high at ss_cold
+--------------------------------
+
+The model bench's first full run on the lattice core (CI of commit 702c483) put the model's upper edge at 400 mVpp 13.2 % above the transistors' at ss_cold (3.489 against 3.082 GHz), against the 8 % of ``model_agreement``; tt, ss_hot and ff_hot lay within 3.0 to 5.7 %.
+
+Two things met there. The fit had DIV's impedance as one pole. At ss_cold the impedance falls to 0.66 of its low-frequency value by 0.6 GHz while its phase lags by only 31 degrees, and by 3.6 GHz it lags 46 degrees: the lag stage's input RC is a second branch on DIV. With one pole the fit set the load pole between the impedance's -3 dB and -45 degree points, left 6 to 13 degrees of loop lag unfitted and pushed the lattice zero to its bound (0.98 of its pole). Refitted in a probe to the same block runs with the lag stage's input RC as a load on DIV, the fit's cost fell from 31.4 to 14.2 and the model's edge to 3.310 GHz.
+
+The transistor edge itself was found in a hole. At ss_cold and 3.11 GHz the kick drives DIV to full swing, the swing falls back to 0.18 V by 40 ns, and the loop then grows again from that small signal and divides from about 52 ns, after the judged cycles have begun; 3.19, 3.27 and 3.30 GHz divide within the record and 3.32 GHz does not. The search began at the model's 3.49 GHz, stepped down, and bracketed the hole, not the edge.
+
+Fix: the loop model, the Verilog-A model and the fit carry the lag stage's input RC as a load on DIV (``lag_load``, R_L over the RC's resistance, fitted at 0.67 to 0.80 at the four corners). In the CI run of commit b6c296a the model's edge lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the transistors'. The search, which starts from the model's edge, now starts above the hole. The hole itself stays: a circuit whose judged window follows its start by a fixed time can show one where the loop regrows slowly.

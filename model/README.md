@@ -1,13 +1,13 @@
 # Behavioural loop
 
-`loop.py` holds the divider loop as a few continuous-time states, built only from blocks that the Verilog-A model can also carry: a multiplier, one load pole, a tanh limit, real lag poles with the lattice zero on the first, and the coupling high-pass. No pure delay is used. A delay, where one is wanted, is a first-order all-pass.
+`loop.py` holds the divider loop as a few continuous-time states, built only from blocks that the Verilog-A model can also carry: a multiplier, one load pole, a tanh limit, real lag poles with the lattice zero on the first, and the coupling high-pass. The first lag pole is the lag stage's input RC, which also loads DIV. No pure delay is used. A delay, where one is wanted, is a first-order all-pass.
 
 | Block | Model |
 |---|---|
 | RF drive at the mixer | linear, x = a cos(2 pi f_in t), or limited, x = limit tanh(a cos(2 pi f_in t) / limit), with a proportional to the input amplitude |
 | mixer | i = x tanh(v_lo / v_switch), in units of I_tail |
-| load pole (DIV) | tau_load dy/dt = -y + I_tail R_L i |
-| lag stage, followers | gain and one or two real poles, the first with an optional right half-plane zero, (1 - s z) / (1 + s p), as the lattice at the lag stage's input gives |
+| load pole (DIV) | tau_load dy/dt = -y + I_tail R_L i - r (y - u), with u the voltage on the lag stage's input RC |
+| lag stage, followers | gain and one or two real poles, the first with an optional right half-plane zero, (1 - s z) / (1 + s p), as the lattice at the lag stage's input gives; the first is the input RC, p du/dt = y - u |
 | delay | first-order all-pass (1 - s d/2) / (1 + s d/2), off by default |
 | coupling | high-pass at the C_c, R_lo corner |
 
@@ -21,6 +21,7 @@ Signals are differential voltages. The states are integrated with a fixed-step f
 | load_pole | s | 0.16 of 833 ps | time constant of R_L with the DIV capacitance |
 | lag_poles | s | two of 0.16 of 833 ps | lag-stage time constants, none to two |
 | lag_zero | s | 0 | right half-plane zero of the first lag pole, 0 for none |
+| lag_load | | 0 | r, R_L over the lag stage's input resistance: how hard the first lag pole's RC loads DIV, 0 for not at all |
 | delay | s | 0 | all-pass delay |
 | coupling_corner | Hz | 75 MHz | C_c, R_lo high-pass corner, 0 for none |
 | switching_voltage | V | 0.15 | LO voltage that steers the quad, as in tanh(v_lo / v_switch) |
@@ -123,7 +124,7 @@ The gains agree within 0.6 %. The lag at 3 f_out of the AC run, with the input s
 
 ### Fit
 
-`fit.py` fits the gain, the load pole, the two lag poles and the lattice zero of the first lag pole together with scipy's `least_squares`, the gain and the time constants on a log scale and the zero as a share of its pole, from 0 to 0.98. The zero is fitted with them because the lattice at the lag stage's input makes the path lag more at 3 f_out than two real poles and the coupling can give: the path's lag at 3 f_out passes 180 degrees. An all-pass delay in its place fits the same readings with a second lag pole of 6 to 19 ps, which stands for no node of the circuit. `fit(measurements, zero=False)` holds the zero at nought. The coupling corner and I_tail R_L are measured. The switching voltage is held at 0.15 V, because the path gain that follows from L cancels it. The RF drive is limited with rf_limit held at 1, because the RF pair steers no more than its tail and conversion ratios show only rf_peak / rf_limit, and rf_peak is fitted to the mixer's conversion at 150 and 1200 mVpp against that at 400 mVpp.
+`fit.py` fits the gain, the load pole, the two lag poles, the lag stage's load on DIV (lag_load) and the lattice zero of the first lag pole together with scipy's `least_squares`, the gain, the time constants and the load on a log scale (the load from 0.001 to 20) and the zero as a share of its pole, from 0 to 0.98. DIV's impedance is R_L / (1 + s tau_load + s r p / (1 + s p)): the lag stage's input RC is a second branch on DIV, not a pole after it, so the impedance falls to about half by f_out at 2.4 GHz while its phase lags by only 35 to 45 degrees. A single load pole cannot fit both, and with one the model's upper edge at ss_cold came 13 % above the transistors' (`doc/failures.rst`, model upper edge high at ss_cold). The zero is fitted because the lattice at the lag stage's input makes the path lag more at 3 f_out than two real poles and the coupling can give: the path's lag at 3 f_out passes 180 degrees. `fit(measurements, zero=False)` holds the zero at nought. The coupling corner and I_tail R_L are measured. The switching voltage is held at 0.15 V, because the path gain that follows from L cancels it. The RF drive is limited with rf_limit held at 1, because the RF pair steers no more than its tail and conversion ratios show only rf_peak / rf_limit, and rf_peak is fitted to the mixer's conversion at 150 and 1200 mVpp against that at 400 mVpp.
 
 The residuals fall into four groups, and each group weighs as much as any other however many points it holds, so that no single reading sets the upper edge.
 
@@ -131,14 +132,14 @@ The residuals fall into four groups, and each group weighs as much as any other 
 |---|---|---|
 | regeneration | L at 1.8, 2.4 and 2.6 GHz, as a log ratio | 3 % |
 | path | lag of H at f_out and 3 f_out of each input, and log of \|H(3 f_out)\| / \|H(f_out)\| | 3 deg, 5 % |
-| impedance | \|Z\| / \|Z(1 MHz)\| and the lag of Z against the load pole, at 16 frequencies from f_out / 2 to 3 f_out of the inputs and at f_out and 3 f_out of each | 5 %, 3 deg |
-| loop | \|Z H\| against its value at 1.2 GHz, and the lag of Z H, against the load pole times the path, at 12 output frequencies from 0.4 to 2 GHz and at three times each | 5 %, 3 deg |
+| impedance | \|Z\| / \|Z(1 MHz)\| and the lag of Z against the loaded load pole, at 16 frequencies from f_out / 2 to 3 f_out of the inputs and at f_out and 3 f_out of each | 5 %, 3 deg |
+| loop | \|Z H\| against its value at 1.2 GHz, and the lag of Z H, against the loaded load pole times the path, at 12 output frequencies from 0.4 to 2 GHz and at three times each | 5 %, 3 deg |
 
-The loop group carries the loop between the mixer's current and the LO gates, on which alone the divided state depends, beyond the inputs that the return runs cover. DIV's impedance is not one pole (its -3 dB point lies well below its -45 degree point, because the lag stage's input RC loads DIV), and the impedance group alone would set the load pole anywhere between the two. The fit starts from the phases at 1.2 GHz, with equal and with unequal lag poles and with the delay at 0 and at 100 ps, and keeps the best of the four. Data that are missing, of unequal lengths or not finite raise `FitError`. Each corner's set is written to `build/model/parameters.json` in the format of `load_parameters`, under a lock, because the corners run side by side.
+The loop group carries the loop between the mixer's current and the LO gates, on which alone the divided state depends, beyond the inputs that the return runs cover. The fit starts from the phases at 1.2 GHz, with equal and with unequal lag poles, a load of 0.3 and of 1.5, and a zero of nought and of 0.7 of its pole, and keeps the best of the eight. The remaining misfit lies in the path at 3 f_out, where the fitted model lags 6 to 29 degrees less than the AC run (the followers' and gates' own poles); an all-pass delay fitted there as well brings every residual within its standard deviation but puts the model's upper edge 12 % below the transistors' at tt and ss_cold (a probe fit, not kept, to the model bench's block runs at tt and ss_cold of commit 702c483), so it is not fitted. Data that are missing, of unequal lengths or not finite raise `FitError`. Each corner's set is written to `build/model/parameters.json` in the format of `load_parameters`, under a lock, because the corners run side by side.
 
 ### Starts and judging
 
-The transistor runs start from power-down with the input running and raise EN at 5 ns, as the divide bench does, and the kick seeds them. Each record ends 15 ns after the kick plus 44 input periods, so that the judged 20 output cycles and a few spare follow the loop's settling. The model starts from rest with the input running. A differential seed of the size of the kick's DIV step (signed) is put on DIV at the kick's time after enable, with the drive at its crest, and the model's record has the same length from its start. Both are judged by `measure.waveform.divide_ratio`, the transistors on OUTP - OUTN against INP - INN and the model on DIV against its drive, and a run is divided when the ratio lies within 1.999 to 2.001. A run that gives no ratio is not divided. The window at 400 mVpp, whose upper edge is held against the transistors, comes from the compiled Verilog-A model in ngspice (`va.deck`, one run folder a case under the bench's folder, at most N runs side by side), seeded and judged as above. The windows at the other amplitudes and the split come from the same equations in `model.loop.simulate`, many cases side by side, because the split alone takes about a thousand runs. At the fitted sets the two give the same edges at 400 mVpp to the fourth digit (3.0654 GHz at ss_hot, commit 28c20f7).
+The transistor runs start from power-down with the input running and raise EN at 5 ns, as the divide bench does, and the kick seeds them. Each record ends 15 ns after the kick plus 44 input periods, so that the judged 20 output cycles and a few spare follow the loop's settling. The model starts from rest with the input running. A differential seed of the size of the kick's DIV step (signed) is put on DIV at the kick's time after enable, with the drive at its crest, and the model's record has the same length from its start. Both are judged by `measure.waveform.divide_ratio`, the transistors on OUTP - OUTN against INP - INN and the model on DIV against its drive, and a run is divided when the ratio lies within 1.999 to 2.001. A run that gives no ratio is not divided. The window at 400 mVpp, whose upper edge is held against the transistors, comes from the compiled Verilog-A model in ngspice (`va.deck`, one run folder a case under the bench's folder, at most N runs side by side), seeded and judged as above. The windows at the other amplitudes and the split come from the same equations in `model.loop.simulate`, many cases side by side, because the split alone takes about a thousand runs. At the fitted sets the two give the same edges at 400 mVpp to the fourth digit (3.3099 GHz at ss_cold and 3.7857 GHz at tt, commit b6c296a).
 
 ### Model window and split
 
@@ -146,7 +147,7 @@ The model's window at each amplitude is the widest run of divided points of 61 i
 
 ### Transistor edge
 
-The upper edge is searched in rounds of N runs side by side. The first round places its runs from the model's edge divided and multiplied by 1.04 (one run at the model's edge when N is 1). Once a divided and an undivided frequency bracket the edge, each round spreads its runs evenly (geometrically) inside the bracket, which then shrinks by N + 1. A round that leaves the edge unbracketed moves on from its outermost run by a step that squares from round to round (8 %, 17 %, 36 %). The search ends when the bracket is within 1 %, and gives up after 12 rounds. `transistor_high_ghz` is the divided end of the bracket, and `upper_edge_error_pct` is 100 |model - transistor| / transistor.
+The upper edge is searched in rounds of N runs side by side. The first round places its runs from the model's edge divided and multiplied by 1.04 (one run at the model's edge when N is 1). Once a divided and an undivided frequency bracket the edge, each round spreads its runs evenly (geometrically) inside the bracket, which then shrinks by N + 1. A round that leaves the edge unbracketed moves on from its outermost run by a step that squares from round to round (8 %, 17 %, 36 %). The search ends when the bracket is within 1 %, and gives up after 12 rounds. `transistor_high_ghz` is the divided end of the bracket, and `upper_edge_error_pct` is 100 |model - transistor| / transistor. The search assumes that the circuit divides everywhere below its edge. Within the judged record that is not always so: at ss_cold the circuit divides at 3.08 and from 3.19 to 3.30 GHz but not at 3.11 GHz, where the kick's transient dies away and the loop regrows too late (`doc/failures.rst`, model upper edge high at ss_cold), so a search that starts far above the edge can bracket such a hole.
 
 ### Figures
 
@@ -158,7 +159,7 @@ The upper edge is searched in rounds of N runs side by side. The first round pla
 | lag_fout_F_deg, lag_3fout_F_deg | DIV to LO lag at f_out and 3 f_out |
 | rf_fundamental_*_mv, rf_peak_*_mv | differential RF at the mixer's gates, its fundamental and its peak |
 | kick_ns, kick_step_mv | the kick's time after enable and its DIV step |
-| gain, load_pole_ps, lag_pole_1_ps, lag_pole_2_ps, lag_zero_ps, rf_peak | fitted parameters |
+| gain, load_pole_ps, lag_pole_1_ps, lag_pole_2_ps, lag_zero_ps, lag_load, rf_peak | fitted parameters |
 | fit_* | the fitted model's error against each reading, in the unit of its name |
 | split_gain, split_margin_pct | gain at which the window splits, and how far the fitted gain lies below it |
 | model_low_ghz, model_high_ghz, model_low_A_ghz, model_high_A_ghz | the model's window at 400 mVpp and at A mVpp |
@@ -168,22 +169,24 @@ The project row `model_fit_band` holds `model_fit.model_high_ghz` to at least 2.
 
 ### Results
 
-Bench `model` with `signoff sim` at each corner, 2 workers, on the drawn core of the working tree based on commit c574840 with the lag input lattice and the weak kick (cells of 14:02 that day). Time constants in ps, edges in GHz at 400 mVpp.
+Bench `model` in the CI run of commit b6c296a on a clean clone (`signoff run signoff/orrmill.toml`, 2 workers a corner, eight simulations side by side across the configuration). Time constants in ps, edges in GHz at 400 mVpp.
 
-| Corner | Gain | Load pole | Lag poles | Delay | Split gain | Model window | Transistor edge | Error | Runs | Wall time |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.00 | 93.7 | 117.9, 11.0 | 210 | none up to 5.0 | 1.256 to 3.768 | 3.688 | 2.2 % | 6 | 3 min 50 s |
-| ss_cold | 1.95 | 117.1 | 139.5, 15.9 | 263 | none up to 4.9 | 0.988 to 3.456 | 3.297 | 4.8 % | 8 | 4 min 56 s |
-| ss_hot | 1.69 | 117.9 | 162.9, 19.0 | 267 | 4.13 | 0.965 to 3.110 | 2.942 | 5.7 % | 8 | 4 min 36 s |
-| ff_hot | 1.52 | 69.3 | 93.5, 6.1 | 165 | 2.28 | 1.589 to 3.786 | 3.738 | 1.3 % | 6 | 3 min 54 s |
+| Corner | Gain | Load pole | Lag poles | Lag zero | Lag load | Split gain | Model window | Transistor edge | Error | Runs | Wall time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.98 | 75.8 | 144.6, 113.0 | 119.1 | 0.74 | 1.66 | 1.299 to 3.786 | 3.674 | 3.0 % | 6 | 509 s |
+| ss_cold | 1.93 | 99.1 | 190.5, 146.1 | 148.9 | 0.80 | 2.58 | 0.911 to 3.310 | 3.296 | 0.4 % | 6 | 615 s |
+| ss_hot | 1.67 | 104.5 | 211.6, 163.4 | 154.3 | 0.75 | 2.26 | 0.843 to 2.908 | 2.945 | 1.3 % | 6 | 533 s |
+| ff_hot | 1.50 | 52.6 | 109.9, 81.9 | 91.6 | 0.67 | 2.11 | 1.643 to 3.953 | 3.739 | 5.7 % | 8 | 597 s |
 
-With the lattice the fitted path is in effect one lag pole and the delay, the second pole falling to 6 to 19 ps. The block runs took 25 to 36 s of wall time, about 50 to 70 s of processor time, the fit under 1 s, the model's windows and split 18 to 46 s on one core, and the transistor search 157 to 250 s in three or four rounds of two runs. The command took 390 to 570 s of processor time. With the fault planted, `model_fit.model_high_ghz` reads 2.506 GHz at ss_hot against 3.110 GHz without it, and 3.05 to 4.03 GHz at the other corners.
+At tt the window at the fitted gain already holds a hole of one sweep point at 1.29 GHz, below its lower edge, so the split gain lies below the fitted gain there (split margin -19 %); the window's upper part is whole. At the other corners the fitted gain lies 25 to 29 % below the split. The model's windows at 150 and 1200 mVpp are 1.226 to 3.574 and 1.311 to 3.804 GHz at tt, 0.843 to 3.185 and 0.946 to 3.231 at ss_cold, 0.911 to 2.745 and 0.872 to 2.922 at ss_hot, and 1.551 to 3.489 and 1.675 to 4.010 at ff_hot. The fitted path lags 5 to 8 degrees more than the transient at f_out of 2.6 GHz and 13 to 29 degrees less than the AC run at 3 f_out. Of each corner's wall time the block runs took 57 to 72 s, the fit 1 to 2 s, the model's windows and split 28 to 52 s and the transistor search 390 to 509 s, in three or four rounds of two runs.
+
+With the fault planted, `model_fit.model_high_ghz` reads 2.518 GHz at ss_hot against 2.908 GHz without it (`signoff sim` of the `model_fit` bench on a patched copy of the working tree of commit b6c296a).
 
 `tests/test_fit.py` fits data made by the model itself back to within 1 %, moves the fitted gain with the measured regeneration in both directions, rejects missing, garbled and non-finite data, reads gains, lags of either sign and quadrant and conversions from synthetic tones, finds a synthetic window split from either side, lands the bracket search within 1 % in the expected number of rounds and widens it when the first round misses, and runs the command with a broken kit include, which must exit with 1.
 
 ## Verilog-A model
 
-`orrmill.va` holds the loop of `loop.py` as the module `orrmill`, so that ngspice can run it on a real input waveform and the measurement code can judge its DIV output as it judges the transistors. Every state is a voltage on a unit conductance, and its node equation is the state equation (tau dv/dt = input - v). DIV is the output pair itself. The two lag poles, the all-pass and the coupling high-pass are the internal nodes lag_1, lag_2, delay_state and coupling, and the internal node lo carries the coupling output to the mixer. The zero of the first lag section is the direct path of `loop.py`, (1 + z/p) times the state less z/p times the section's input. The common mode of DIVP and DIVN is held at ground by a current that enters both pins alike, so it loads no differential state. The module uses no time function other than ddt and has no events of any kind. The event functions (absdelay, transition, cross, timer, idtmod, @ blocks and $bound_step) compile under OpenVAF but give wrong answers.
+`orrmill.va` holds the loop of `loop.py` as the module `orrmill`, so that ngspice can run it on a real input waveform and the measurement code can judge its DIV output as it judges the transistors. Every state is a voltage on a unit conductance, and its node equation is the state equation (tau dv/dt = input - v). DIV is the output pair itself. The two lag poles, the all-pass and the coupling high-pass are the internal nodes lag_1, lag_2, delay_state and coupling, and the internal node lo carries the coupling output to the mixer. The current that the first lag pole's RC draws from DIV, lag_load (V(DIV) - V(lag_1) / path gain), is a third term of DIV's branch. The zero of the first lag section is the direct path of `loop.py`, (1 + z/p) times the state less z/p times the section's input. The common mode of DIVP and DIVN is held at ground by a current that enters both pins alike, so it loads no differential state. The module uses no time function other than ddt and has no events of any kind. The event functions (absdelay, transition, cross, timer, idtmod, @ blocks and $bound_step) compile under OpenVAF but give wrong answers.
 
 | Port | Direction | Signal |
 |---|---|---|
@@ -196,6 +199,7 @@ The parameters are the fields of the parameter table above, in SI units, with th
 |---|---|---|---|
 | lag_pole_1, lag_pole_2 | s | 133.3 ps | the entries of lag_poles, 0 for a pole that is not there |
 | lag_zero | s | 0 | right-half-plane zero of the first lag section, used only with lag_pole_1 |
+| lag_load | | 0 | the first lag section's load on DIV, used only with lag_pole_1 |
 | limited | | 1 | 1 for the limited RF drive, 0 for the linear one |
 | reference_input | Hz | 2.4 GHz | input frequency at which gain is defined |
 | reference_amplitude | Vpp | 0.4 | input amplitude at which gain is defined and the drive reaches rf_peak |
