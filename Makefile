@@ -2,7 +2,7 @@ PYTHON ?= python3
 PACKAGES := build/python
 export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: run test signoff seed band late layout packages clean model model-sweep
+.PHONY: run test signoff seed band late layout packages clean model model-sweep flow sequencer
 
 run: packages layout
 	signoff sim signoff/orrmill.toml function --corner tt --out build/run
@@ -55,3 +55,10 @@ model:
 
 model-sweep: packages model
 	$(PYTHON) -m model.sweep $(if $(WORKERS),--workers $(WORKERS))
+
+# wake sequencer: logic bench and reset test in Icarus, stock OpenROAD flow
+sequencer:
+	$(PYTHON) tb/run.py
+
+flow:
+	$(PYTHON) flow/run

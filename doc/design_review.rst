@@ -46,7 +46,7 @@ Faults
      - serious
      - The sequencer's shortest wait was one reference period, and READY ignored the bias.
      - READY after the synchroniser, two cycles and COUNT, and only with BIAS_OK.
-     - The sequencer is not built yet (``signoff/pending``).
+     - ``sequencer`` bench (``sequencer_bench``, ``sequencer_reset``): the RTL against a reference model over ten EN-to-CLK phases, every COUNT, BIAS_OK early, late, at the clock edge and never, EN dropped in a count, BIAS_OK lost after READY and held low for 5 us, with READY at least 50 ns after EN; no failure in 28,165 checks, and no unknown output after EN first falls. The planted fault ``sequencer_early_ready`` (READY with the release) fails it.
    * - DR-7
      - serious
      - The full run overran CI's time on 2 cores.

@@ -14,10 +14,12 @@ from .waveform import (
     MINIMUM_STEP,
     MeasureError,
     band_entry,
+    crossing_slope,
     crossings_and_crests,
     divide_ratio,
     falling_through,
     first_cycle,
+    integrated_noise,
     is_divided,
     last_cycles,
     lock_time,
@@ -28,6 +30,7 @@ from .waveform import (
     residual,
     rising_edges,
     rising_through,
+    sampled_phase_noise,
     settle_time,
     settled_half_swing,
     spread_db,
@@ -439,6 +442,39 @@ def harmonic(directory, report):
             report.add("third_db", 20 * np.log10(max(third, 1e-12) / fundamental))
 
 
+def noise_spectrum(directory, filename):
+    plots = [plot for plot in read_raw(Path(directory) / filename) if plot.names[0].lower() == "frequency"]
+    if len(plots) != 1 or "onoise_spectrum" not in (name.lower() for name in plots[0].names):
+        raise RawError(f"{filename}: no noise spectrum")
+    plot = plots[0]
+    return np.real(plot[plot.names[0]]), np.abs(plot["onoise_spectrum"])
+
+
+def noise(directory, report):
+    with report.attempt("noise_transient.raw"):
+        time, output, input_signal = divider_signals(directory, "noise_transient.raw")
+        rf = differential(transient(directory, "noise_transient.raw"), "v(xdut.rfp)", "v(xdut.rfn)")
+        cycle_edges = last_cycles(rising_edges(time, output))
+        output_frequency = 1 / np.mean(np.diff(cycle_edges))
+        if not is_divided(np.diff(cycle_edges) / mean_period(rising_edges(time, input_signal))).all():
+            raise MeasureError("the output is not divided at the end of the record")
+
+        output_slope = crossing_slope(time, output)
+        rf_slope = crossing_slope(time, rf)
+        report.add("output_slope_v_per_ns", 1e-9 * output_slope)
+        report.add("rf_slope_v_per_ns", 1e-9 * rf_slope)
+
+        with report.attempt("phase_noise_estimate_dbc_hz"):
+            output_noise = integrated_noise(*noise_spectrum(directory, "noise_output.raw"))
+            rf_noise = integrated_noise(*noise_spectrum(directory, "noise_rf.raw"))
+            report.add("output_noise_uv", 1e6 * output_noise)
+            report.add("rf_noise_uv", 1e6 * rf_noise)
+            jitters = (output_noise / output_slope, rf_noise / rf_slope)
+            report.add("output_jitter_fs", 1e15 * jitters[0])
+            report.add("rf_jitter_fs", 1e15 * jitters[1])
+            report.add("phase_noise_estimate_dbc_hz", sampled_phase_noise(output_frequency, jitters))
+
+
 BENCHES = {
     "function": function,
     "divide": divide,
@@ -454,4 +490,5 @@ BENCHES = {
     "startup": startup,
     "stability": stability,
     "buffer_stability": buffer_stability,
+    "noise": noise,
 }

@@ -343,3 +343,35 @@ def crossings_and_crests(time, values, start, end):
             raise MeasureError("no sample between two zero crossings")
         crests.append(time[inside[np.argmax(np.abs(values[inside]))]])
     return crossings, np.array(crests)
+
+
+# additive phase noise
+
+def crossing_slope(time, values, cycles=CYCLES):
+    """Mean magnitude of the slope at the rising and falling zero crossings of the last cycles."""
+    rising, falling = edges(time, values)
+    crossings = np.sort(np.concatenate((rising, falling)))[-2 * cycles:]
+    if len(crossings) < 2 * cycles:
+        raise MeasureError(f"{len(crossings)} zero crossings, {2 * cycles} needed")
+    slope = np.gradient(values, time)
+    return float(np.mean(np.abs(np.interp(crossings, time, slope))))
+
+
+def integrated_noise(frequencies, density):
+    """RMS of a noise density in V/sqrt(Hz) over its frequencies, by the trapezoid rule."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.abs(np.asarray(density))
+    if len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("a noise spectrum needs two or more rising frequencies")
+    power = density ** 2
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequencies))))
+
+
+def sampled_phase_noise(output_frequency, jitters):
+    """Phase-noise floor in dBc/Hz of edges whose timing errors are white with these RMS values.
+
+    Each output cycle has a rising and a falling edge, so the errors are sampled at twice the
+    output frequency and their one-sided density is sigma^2 / f_out."""
+    variance = sum(jitter ** 2 for jitter in jitters)
+    density = (2 * np.pi * output_frequency) ** 2 * variance / output_frequency
+    return float(10 * np.log10(density / 2))

@@ -70,7 +70,7 @@ The CI run of commit b6c296a on a clean clone, with an empty HOME, took 3017 s o
     make run     # the whole divider at typical: prints ratio, swing and power
     make test    # the measurement code's and the behavioural loop's tests
 
-Both commands install the Python packages they need (numpy, scipy, matplotlib and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, and the Verilog-A model needs OpenVAF. `make run` draws the core first, because the whole-circuit runs simulate its extraction.
+Both commands install the Python packages they need (numpy, scipy, matplotlib and pytest, from `requirements.txt`) into `build/python`. The simulations need ngspice and the SKY130 PDK under `$PDK_ROOT`, the layout needs Magic, the Verilog-A model needs OpenVAF, the sequencer needs Icarus Verilog, and its flow OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and KLayout. `make run` draws the core first, because the whole-circuit runs simulate its extraction.
 
     make layout  # build/layout/divider_core.gds from layout/divider_core.tcl
     make model   # build/model/orrmill.osdi from model/orrmill.va, with OpenVAF
@@ -78,6 +78,8 @@ Both commands install the Python packages they need (numpy, scipy, matplotlib an
     make late    # the band points with the input applied 40 ns after enable, every corner, outside CI
     make band    # the transistor band map: edges at 150, 400 and 1200 mVpp with phase sweeps, outside CI
     make model-sweep   # the Verilog-A model's edges against amplitude, with the band map's points
+    make sequencer     # the sequencer's logic bench and reset test in Icarus
+    make flow          # the sequencer's OpenROAD flow with its slack and violations
     python3 -m model.loop   # the behavioural loop's band at the hot corners' scalings
     python3 -m model.stability   # Floquet multipliers of the loop's divided orbit against L and the coupling corner
     python3 -m model.stability --start   # the window in which a small seed grows, against L and the lattice zero
@@ -89,11 +91,16 @@ The project is signed off by the `signoff` command, a tool that the project need
 | Pin | Direction | Function |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
+| VCCD, VSSD | supply | digital supply of the wake sequencer |
 | INP, INN | input | differential input, biased inside through 5 kOhm from VICM, driven through external coupling capacitors |
 | OUTP, OUTN | output | divided CML output, OUTP high while muted, both high in power-down |
-| EN | input | 1 runs the macro, 0 powers it down |
-| MUTE | input | 1 holds the output static (from the wake sequencer, not built yet) |
-| BIAS_OK | output | the bias has settled (to the wake sequencer) |
+| EN | input | 1 runs the macro, 0 powers it down and clears the sequencer |
+| CLK | input | 40 MHz reference |
+| COUNT[3:0] | input | reference cycles added before READY |
+| READY | output | the output is divided and settled |
+| MUTE, BIAS_OK | internal | from the sequencer to the analog top, and back |
+
+The wake sequencer (`rtl/wake_sequencer.sv`) synchronises EN and BIAS_OK by two flops each. READY rises two reference cycles plus COUNT after both are seen, MUTE falls one cycle before it, and EN low mutes and clears READY at once. With BIAS_OK already high, READY comes at least 50 ns after EN at any phase of EN.
 
 ## Layout of the repository
 
@@ -102,6 +109,8 @@ The project is signed off by the `signoff` command, a tool that the project need
 | `cells/` | one SPICE subcircuit a file: `input_buffer`, `mixer`, `feedback`, `divider_core`, `output_buffer`, `bias` with `reference_buffer` and `bias_logic`, and the analog top `orrmill` |
 | `benches/` | ngspice decks on the whole circuit, sharing `fixture.sp` and `drive.sp`; `core.sp` on the drawn core alone; `seed.patch` and `late.patch` for the seed and late-input runs; `load_pole.sp`, `harmonic.sp` and `values.sp` for records that no row of the sign-off judges |
 | `layout/` | the Magic script of the divider core and its picture script |
+| `rtl/`, `tb/` | the wake sequencer, its self-checking bench against a reference model, its Icarus reset test and the `sequencer` command bench (`tb/run.py`) |
+| `flow/` | the sequencer's stock OpenROAD flow on sky130hd (configuration, constraints, the closing recipe) and the `sequencer_flow` command bench (`flow/run`) |
 | `model/` | the behavioural loop (`loop.py`), the stability of its divided orbit and of its rest state (`stability.py`), the Verilog-A model (`orrmill.va`) and its ngspice runs (`va.py`), the fit to the drawn core (`fit.py`), the `model` command bench (`bench.py`) with its decks in `decks/`, and the model sweep (`sweep.py`) |
 | `measure/` | measurement code that reads ngspice raw files and prints the figures, and the band map and start runs (`band_map.py`) |
 | `signoff/` | the locked limits, the whole-circuit configuration `orrmill.toml`, the drawn core's `core.toml`, the pending list, in `crossings/` the configuration of the crossing runs and in `records/` that of the device values (both outside CI) |
