@@ -2,7 +2,7 @@ PYTHON ?= python3
 PACKAGES := build/python
 export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: run test signoff seed band late layout packages clean model model-sweep flow sequencer
+.PHONY: run test signoff seed band late layout packages clean model model-sweep flow sequencer cosim-sweep
 
 run: packages layout
 	signoff sim signoff/orrmill.toml function --corner tt --out build/run
@@ -62,3 +62,15 @@ sequencer:
 
 flow:
 	$(PYTHON) flow/run
+
+# first output cycle after the release and after READY at ss_cold, with the reference delayed
+# over one output period (833 ps) from 1 ns after enable, outside CI
+CLOCK_DELAYS := 1e-9,1.1042e-9,1.2083e-9,1.3125e-9,1.4167e-9,1.5208e-9,1.625e-9,1.7292e-9
+
+# signoff exits 1 when a run misses a row, which the table then shows; a run that left no
+# figures fails the table
+cosim-sweep: packages layout
+	signoff sim signoff/orrmill.toml wake_cosim --corner ss_cold --at clock_delay=$(CLOCK_DELAYS) \
+		-j 2 --out build/$@ > build/$@.log 2>&1; test $$? -le 1
+	$(PYTHON) -m measure.wake_cosim --sweep build/$@/spec/wake_cosim > build/$@.md; \
+		status=$$?; cat build/$@.md; exit $$status

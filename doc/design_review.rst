@@ -91,7 +91,7 @@ Faults
      - serious
      - MUTE and READY change on the same edge, so the first output pulse after READY may be short.
      - MUTE released one reference cycle before READY, checked by a co-simulated wake run.
-     - The sequencer is not built yet (``signoff/pending``).
+     - ``wake_cosim`` bench and the project row ``cosim_wake``: the whole circuit with the sequencer in d_cosim (Icarus), CLK from a 40 MHz source through a buf_2, every output cycle after READY within 1.98 to 2.02 input periods and 1 dB of the settled swing, at least 20 judged. At every corner READY comes 99.8 to 99.9 ns after EN, the first cycle after READY reads 2.0000 to 2.0001 and no cycle fails (circuit and sequencer of commit 6f95392). The ``function`` bench runs with the sequencer acting, so its rows judge the muted start as well.
    * - S1-1
      - serious
      - The loop divided only on about 30 degrees of parasitic lag, so ss_cold never divided and 4 fF more on DIV lost the state.
@@ -191,7 +191,7 @@ Faults
      - minor
      - 2.4 GHz is 60 times 40 MHz, so a co-simulated wake with a fixed CLK delay releases MUTE at one or two output phases only.
      - A CLK-delay sweep over one output period at ss_cold outside CI.
-     - The co-simulated wake is not built yet (``signoff/pending``).
+     - ``make cosim-sweep``: eight CLK delays over 833 ps at ss_cold (circuit and sequencer of commit 6f95392). The first cycle after READY reads 2.0000 to 2.0001 at every delay and no cycle after READY fails; the first cycle after the release reads 1.9969 to 2.0067 at seven delays and 2.0259 at 1104 ps, the one release phase in eight that the mute row also misses.
    * - D3-6
      - minor
      - Device comments that did not match simulated values (the lag stage's load 921 ohm against 1.08 kohm, the mixer load 443 ohm against 420).

@@ -1,9 +1,7 @@
 import argparse
-import os
 import sys
-from pathlib import Path
 
-from .benches import BENCHES, Report
+from .benches import BENCHES, Report, run_folder
 
 
 def main(argv=None):
@@ -15,12 +13,9 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder holding the raw files (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 
-    directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("measure: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    if not Path(directory).is_dir():
-        print(f"measure: run folder {directory} does not exist", file=sys.stderr)
+    directory, problem = run_folder(arguments.dir)
+    if problem:
+        print(f"measure: {problem}", file=sys.stderr)
         return 2
 
     report = Report(arguments.bench)

@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from contextlib import contextmanager
 from pathlib import Path
@@ -68,6 +69,16 @@ class Report:
 
 
 # raw file access
+
+def run_folder(given):
+    """The run folder to read, from the command line or signoff, or an error message."""
+    directory = given or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        return None, "no run folder: give --dir or set SIGNOFF_DIR"
+    if not Path(directory).is_dir():
+        return None, f"run folder {directory} does not exist"
+    return directory, None
+
 
 def transient(directory, filename):
     plots = read_raw(Path(directory) / filename)

@@ -304,18 +304,21 @@ def muted_window(time, output, start, end):
     return float(span.max() - span.min()), float(span.min())
 
 
-def first_cycle(time, output, input_signal, release):
+def cycles_after(time, output, input_signal, start, needed, what="the release"):
+    """Rising output edges from start on, and each cycle's length in input periods."""
     output_edges = rising_edges(time, output)
-    output_edges = output_edges[output_edges >= release]
-    if len(output_edges) < CYCLES + 2:
-        raise MeasureError(
-            f"{len(output_edges)} output rising edges after the release, {CYCLES + 2} needed"
-        )
+    output_edges = output_edges[output_edges >= start]
+    if len(output_edges) < needed:
+        raise MeasureError(f"{len(output_edges)} output rising edges after {what}, {needed} needed")
     input_edges = rising_edges(time, input_signal)
     input_period = mean_period(
         input_edges[(input_edges >= output_edges[0]) & (input_edges <= output_edges[-1])]
     )
-    cycle_ratios = np.diff(output_edges) / input_period
+    return output_edges, np.diff(output_edges) / input_period
+
+
+def first_cycle(time, output, input_signal, release):
+    output_edges, cycle_ratios = cycles_after(time, output, input_signal, release, CYCLES + 2)
     swings = cycle_swings(time, output, output_edges)
 
     # the first cycle is judged against a settled, divided output

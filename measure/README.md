@@ -24,6 +24,8 @@ An edge is a zero crossing of the differential signal v(p) - v(n), with a hyster
 | static | static.raw | as divide | residual_mv |
 | wake | wake_N.raw, N the phase of enable against the input in eighths of an input period, one file a run | time, v(en), v(inp), v(inn), v(xdut.divp), v(xdut.divn), and if saved v(bias_ok), v(xdut.kick), v(xdut.xcore.lop), v(xdut.xcore.lon) | settle_ns, lock_ns, and bias_ready_ns, kick_ns, locm_ns when their vectors are saved, each the largest over the phases; settle_phaseN_ns for each phase |
 | mute | mute.raw | time, v(en), v(mute), v(bias_ok), v(inp), v(inn), v(outp), v(outn) | muted_swing_mv, muted_level_mv, first_cycle_ratio, first_cycle_swing_mv, first_cycle_error_db |
+| wake_cosim (`python3 -m measure.wake_cosim`) | wake_cosim.raw | time, v(en), v(mute), v(ready), v(bias_ok), v(inp), v(inn), v(outp), v(outn) | ready_ns, first_cycle_release, first_pulse_release_ps, first_cycle_ready, cycles_failed |
+| noise | noise_transient.raw, noise_output.raw, noise_rf.raw | time, v(inp), v(inn), v(outp), v(outn), v(xdut.rfp), v(xdut.rfn); onoise_spectrum of each noise run | output_slope_v_per_ns, rf_slope_v_per_ns, output_noise_uv, rf_noise_uv, output_jitter_fs, rf_jitter_fs, phase_noise_estimate_dbc_hz |
 | flipflop | flipflop.raw | time, v(inp), v(inn), v(qp), v(qn), v(vccd) | ratio_p, ratio_n, ratio |
 | powerdown | powerdown.raw | time, i(vdda) | current_ua |
 | startup | startup.raw, ramp.raw | time, v(en), and every bias output as a voltage vector | time_ns, ramp_offset_mv |
@@ -41,6 +43,10 @@ Wake times are counted from EN rising through half its final value. `settle_ns` 
 `third_db` is the amplitude of DIV's differential tone at three times the output frequency against its tone at the output frequency, each taken over the end of the record (30 and 10 periods of the tone), in dB. It is printed only when DIV carries at least 1 mV at the output frequency.
 
 In `mute.raw` the release is where MUTE falls through half its starting level after EN. The hold runs from BIAS_OK rising through half its final value to where MUTE last falls through 90% of its level before the release, because the output starts to follow DIV before MUTE is half way down. `muted_swing_mv` is the peak-to-peak value of the differential output over the hold, and `muted_level_mv` its least value. `muted_swing_mv` is printed only when OUTP stays above OUTN by more than the edge hysteresis throughout the hold. The first output cycle runs from the first rising output edge after the release to the next. `first_cycle_ratio` is its length in input periods, and `first_cycle_error_db` compares its peak-to-peak value (`first_cycle_swing_mv`) with the mean of the last 20 cycles. Those 20 cycles must come after the first one and must all be divided.
+
+In `wake_cosim.raw` READY's time is where it rises through half its level, counted from EN, and the release is where MUTE falls through half its level; a release at or after READY is a failure. `first_cycle_release` and `first_cycle_ready` are the first output cycles after the release and after READY, measured as `first_cycle_ratio` is, and `first_pulse_release_ps` is the time from the first rising output edge after the release to the next falling one. `cycles_failed` counts the output cycles after READY that lie outside 1.98 to 2.02 input periods or whose swing is more than 1 dB from the mean of the last 20; a record with fewer than 20 cycles after READY gives no figure.
+
+The `noise` bench's figures are an estimate. The slopes are the mean magnitudes of the slope of OUTP - OUTN and of the RF gates' differential voltage at their zero crossings over the last 20 output cycles, which must be divided. Each noise density from the `.noise` runs, made with the input static and EN high, is integrated over its frequencies by the trapezoid rule, and divided by its slope to give an RMS timing error of each edge. `phase_noise_estimate_dbc_hz` treats both errors as independent and white, sampled at two edges an output cycle: L = (2 pi f_out)^2 (sigma_out^2 + sigma_rf^2) / (2 f_out).
 
 `ratio_p` and `ratio_n` are the ratios of QP and QN, with edges taken on v(q) - v(vccd)/2. They follow the `ratio` rule with four input periods in place of two: the mean over the last 20 Q cycles, or the cycle furthest from 4 when any is more than 2% from it. `ratio` is the one of the two that lies further from 4. A Q that does not toggle gives no figure.
 

@@ -250,4 +250,4 @@ The full `band` of the default set at tt is not among the tests, because it take
 
 `make model-sweep` (`python3 -m model.sweep`) runs `band` at ten input amplitudes, geometric from 50 to 1200 mVpp, at every corner of a parameter file (default `build/model/parameters.json`, chosen with `--parameters`). It writes the edges to `build/model/sweep.csv` and plots them against amplitude into `doc/model_sweep.png`. The table has the columns corner, amplitude_mv, low_ghz and high_ghz of the transistor band map, and a note with the reason where a window was not found, whose edges are then left empty. When the transistor band map (`build/band/edges.csv`) exists, its edges go on the same axes as crosses; without it, the plot says that no transistor points were given. A missing parameter file or model fails the target, and so does a transistor file that lacks a column or holds a field that is not a number. `WORKERS=N` runs N ngspice runs side by side. Four corners take about 70 minutes with one, less when a corner has no window, because its search ends after the grid.
 
-`doc/model_sweep.png` was made by `make model-sweep WORKERS=8` (12 minutes) from the sets that the `model_fit` bench fitted at each corner at commit 28c20f7, with the transistor band map of commit 28c20f7 (`make band`). The upper edges of the model and of the transistors lie within 3 to 6 % of each other at 400 and 1200 mVpp. At 150 mVpp the model's upper edges lie 3 to 10 % above the transistors' (3.19 against 2.90 GHz at ss_cold), because the model's RF drive is fitted at 400 mVpp and shaped by rf_peak only. The model's lower edges lie below the transistors' by 10 to 40 %: the model starts from a 1 mV seed at the drive's crest and shows where a small seed grows, while the transistor map starts from the kick at one enable phase and its lower edges are ragged (design review, band map). At ff_hot the model has no window at 50 and 71 mVpp.
+`doc/model_sweep.png` was made by `make model-sweep WORKERS=3` (31 minutes) from the sets that the `model` bench fitted at each corner in the CI run of commit b6c296a, with the lag stage's input as a load on DIV, and with the transistor band map of commit 28c20f7 (`make band`; the circuit has not changed since). The upper edges of the model and of the transistors lie within 0 to 6 % of each other at 400 mVpp and within 2 to 5 % at 1200 mVpp. At 150 mVpp the model's upper edges lie 3 to 9 % above the transistors' (3.15 against 2.90 GHz at ss_cold, model at 144 mVpp), because the model's RF drive is fitted at 400 mVpp and shaped by rf_peak only. The model's lower edges lie below the transistors' at every corner but ff_hot: the model starts from a 1 mV seed at the drive's crest and shows where a small seed grows, while the transistor map starts from the kick at one enable phase and its lower edges are ragged (design review, band map). At ff_hot the model has no window at 50 and 71 mVpp.
