@@ -76,7 +76,7 @@ Faults
      - minor
      - MUTE released on a reference edge can leave a runt first pulse.
      - Retimed release or a note in the datasheet.
-     - ``mute`` bench, release 50 ns after EN, drawn core, commit 1fc321b: the first output cycle is 1.9996 (tt), 2.0227 (ss_cold), 2.0336 (ss_hot) and 1.9999 (ff_hot) input periods against 1.98 to 2.02 (``mute_first_cycle``, in ``signoff/pending``). A release that falls within about 400 ps before an output edge distorts that edge; at ss_cold one of eight release phases misses (``doc/failures.rst``). Neither a retimed release nor the co-simulated sequencer is built yet.
+     - ``mute`` bench, release 50 ns after EN, drawn core, CI run of commit b6c296a: the first output cycle is at worst 2.0482 (ss_hot) against 1.98 to 2.02 (``mute_first_cycle``, in ``signoff/pending``). In the co-simulated wake the first cycle after READY reads 2.0000 to 2.0001 at every corner and CLK delay, and the first cycle after the release 2.0259 at one CLK delay in eight at ss_cold (``make cosim-sweep``). The retimed release is not in the macro yet, so the datasheet says that the first cycle after the release can be stretched.
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.

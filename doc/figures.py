@@ -91,6 +91,38 @@ def supply_figure(run, path, label):
     plt.close(figure)
 
 
+def wake_figure(raw, path, label):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sys.path.insert(0, str(ROOT))
+    from measure.raw import read_raw
+
+    plots = [plot for plot in read_raw(raw) if plot.names[0].lower() == "time"]
+    if len(plots) != 1:
+        raise FigureError(f"{raw} holds {len(plots)} transient plots, 1 expected")
+    plot = plots[0]
+    time = plot["time"] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 3.6), dpi=100, sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    upper.plot(time, plot["v(outp)"] - plot["v(outn)"], color="tab:blue", linewidth=0.4)
+    upper.set_ylabel("OUTP - OUTN (V)", fontsize=8)
+    upper.set_title(f"Wake with the sequencer, 2.4 GHz, 400 mVpp, COUNT 0, {label}", fontsize=8)
+    for name, colour in (("v(en)", "black"), ("v(bias_ok)", "tab:green"), ("v(mute)", "tab:red"), ("v(ready)", "tab:orange")):
+        lower.plot(time, plot[name], color=colour, linewidth=0.8, label=name[2:-1].upper())
+    lower.set_ylabel("V", fontsize=8)
+    lower.set_xlabel("time (ns)")
+    lower.legend(fontsize=7, ncol=4, loc="center right")
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+        axes.tick_params(labelsize=7)
+    figure.tight_layout()
+    save(figure, path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 doc/figures.py",
@@ -98,11 +130,16 @@ def main(argv=None):
     )
     parser.add_argument("label", help="the run the figures come from, printed in each title (for example 'CI run of b6c296a')")
     parser.add_argument("--run", default=str(RUN), help="signoff run folder (default build/signoff/orrmill)")
+    parser.add_argument("--wake", help="wake_cosim.raw of one co-simulated wake run (default: that of tt in the run folder)")
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
     try:
         swing_figure(run, ROOT / "doc" / "swing.png", arguments.label)
         supply_figure(run, ROOT / "doc" / "supply_current.png", arguments.label)
+        wake = Path(arguments.wake) if arguments.wake else run / "spec" / "wake_cosim" / "tt" / "wake_cosim.raw"
+        if not wake.is_file():
+            raise FigureError(f"{wake} is missing")
+        wake_figure(wake, ROOT / "doc" / "wake.png", arguments.label)
     except FigureError as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -142,6 +142,12 @@ def model_window(run, row):
     return f"window {low[0]:.3f} ({low[1]}) to {high[0]:.3f} GHz ({high[1]}) at {amplitude} mVpp"
 
 
+def schematic_figure(row, schematic):
+    # the model and logic benches run on no schematic
+    text = worst_figure(ROOT / schematic[0], row) if schematic else "not run"
+    return "not run" if text == "no bench yet" else text
+
+
 def sheet_table(commit, schematic=None):
     report = json.loads((RUN / "report.json").read_text())
     statuses = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
@@ -149,7 +155,7 @@ def sheet_table(commit, schematic=None):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for cells in [("Row", "Limit", "Schematic", "Extracted", "Model", "Status")] + [
         (row["name"], limit_text(row),
-         worst_figure(ROOT / schematic[0], row) if schematic else "not run",
+         schematic_figure(row, schematic),
          worst_figure(RUN, row), model_window(RUN, row),
          "stretch, printed only" if row.get("stretch")
          else STATUS.get(statuses.get(row["name"], ""), statuses.get(row["name"], "not run")))
