@@ -2,7 +2,7 @@ PYTHON ?= python3
 PACKAGES := build/python
 export PYTHONPATH := $(CURDIR)/$(PACKAGES)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: run test signoff seed band late layout packages clean model model-sweep flow sequencer cosim-sweep
+.PHONY: run test signoff seed band late layout packages clean model model-sweep flow sequencer cosim-sweep mute-sweep
 
 run: packages layout
 	signoff sim signoff/orrmill.toml function --corner tt --out build/run
@@ -74,3 +74,12 @@ cosim-sweep: packages layout
 		-j 2 --out build/$@ > build/$@.log 2>&1; test $$? -le 1
 	$(PYTHON) -m measure.wake_cosim --sweep build/$@/spec/wake_cosim > build/$@.md; \
 		status=$$?; cat build/$@.md; exit $$status
+
+# first output cycle after the mute release at eight release times over one output period
+# (833 ps), at the two slow corners, outside CI
+RELEASES := 50.000n,50.104n,50.208n,50.313n,50.417n,50.521n,50.625n,50.729n
+
+mute-sweep: packages layout
+	signoff sim signoff/orrmill.toml mute --corner ss_cold,ss_hot --at release=$(RELEASES) \
+		-j 8 --out build/$@ > build/$@.log 2>&1; test $$? -le 1
+	grep -h "^mute_first_cycle," build/$@/spec/values.csv

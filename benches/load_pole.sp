@@ -16,7 +16,7 @@ xcinn SERIESN INN sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 xbias VDDA 0 EN NB_IN NB_MIX NB_FB NB_OUT VICM VRFCM VLOCM PRE PREB KICK BIAS_OK bias
 xinput VDDA 0 INP INN RFP RFN VICM VRFCM NB_IN PRE PREB input_buffer
 xcore VDDA 0 RFP RFN DIVP DIVN VLOCM NB_MIX NB_FB PRE PREB KICK divider_core
-xoutput VDDA 0 DIVP DIVN OUTP OUTN MUTE NB_OUT output_buffer
+xoutput VDDA 0 DIVP DIVN OUTP OUTN MUTE NB_OUT GP GN output_buffer
 xloadp OUTP 0 0 0 VCCD VCCD QP sky130_fd_sc_hd__dfxtp_1
 xloadn OUTN 0 0 0 VCCD VCCD QN sky130_fd_sc_hd__dfxtp_1
 

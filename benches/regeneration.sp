@@ -29,7 +29,7 @@ blon LON 0 v = v(VLOCM) - {lo/2}*sin(2*pi*{fin/2}*time)
 xmixer VDDA 0 RFP RFN LOP LON DIVP DIVN NB_MIX mixer
 xfeedback VDDA 0 DIVP DIVN RETP RETN VLOCM NB_FB PRE PREB feedback
 xload VDDA 0 COPYP COPYN RETP RETN LOADP LOADN NB_MIX mixer
-xoutput VDDA 0 DIVP DIVN OUTP OUTN MUTE NB_OUT output_buffer
+xoutput VDDA 0 DIVP DIVN OUTP OUTN MUTE NB_OUT GP GN output_buffer
 xflipflopp OUTP 0 0 0 VCCD VCCD QP sky130_fd_sc_hd__dfxtp_1
 xflipflopn OUTN 0 0 0 VCCD VCCD QN sky130_fd_sc_hd__dfxtp_1
 

@@ -1,4 +1,4 @@
-.subckt output_buffer VDDA VSSA DIVP DIVN OUTP OUTN MUTE NB
+.subckt output_buffer VDDA VSSA DIVP DIVN OUTP OUTN MUTE NB GP GN
 
 * input stage, light on div
 xr1p VDDA AN VSSA sky130_fd_pr__res_high_po w=0.69 l=2.49  $ 1.7 kohm, about 0.4 vpp a side at the lock point
