@@ -82,4 +82,4 @@ RELEASES := 50.000n,50.104n,50.208n,50.313n,50.417n,50.521n,50.625n,50.729n
 mute-sweep: packages layout
 	signoff sim signoff/orrmill.toml mute --corner ss_cold,ss_hot --at release=$(RELEASES) \
 		-j 8 --out build/$@ > build/$@.log 2>&1; test $$? -le 1
-	grep -h "^mute_first_cycle," build/$@/spec/values.csv
+	grep "^mute " build/$@.log

@@ -1,7 +1,7 @@
 Orrmill divide-by-two prescaler
 ===============================
 
-Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The output drives the clock pins of sky130_fd_sc_hd flip-flops through a CML buffer with a mute input. The macro is switched off between chirps, and a wake sequencer on the chip's 40 MHz reference holds the output muted after enable and raises READY once it is divided and settled.
+Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The output drives the clock pins of sky130_fd_sc_hd flip-flops through a CML buffer with a mute input, whose release is retimed to the output inside the macro. The macro is switched off between chirps, and a wake sequencer on the chip's 40 MHz reference holds the output muted after enable and raises READY once it is divided and settled.
 
 At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp. The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot. These edges come from the band map (``make band`` at commit 28c20f7, divide bench, divider core extracted from its layout, edges to 0.05 GHz at enable phase 0, with an eight-phase sweep at each edge); the circuit has not changed since that commit.
 
@@ -70,7 +70,7 @@ The corners of every run are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (
 Operation
 ---------
 
-EN high starts the bias. When its references have settled the bias raises BIAS_OK, precharges the coupling nodes for about 3 ns and fires a short differential kick into the loop, which then divides as long as the input drives it. The sequencer synchronises EN and BIAS_OK to CLK, releases MUTE two reference cycles plus COUNT after it sees both, and raises READY one cycle later. From READY on every output cycle is divided and within 1 dB of the settled swing. EN low mutes the output and clears READY at once, and powers the macro down.
+EN high starts the bias. When its references have settled the bias raises BIAS_OK, precharges the coupling nodes for about 3 ns and fires a short differential kick into the loop, which then divides as long as the input drives it. The sequencer synchronises EN and BIAS_OK to CLK, releases MUTE two reference cycles plus COUNT after it sees both, and raises READY one cycle later. Inside the macro the mute retimer holds the output muted until the next edge where OUTP goes high, so the output starts with a whole cycle; MUTE rising mutes at once. From READY on every output cycle is divided and within 1 dB of the settled swing. EN low mutes the output and clears READY at once, and powers the macro down.
 
 .. list-table::
    :header-rows: 1
@@ -82,13 +82,13 @@ EN high starts the bias. When its references have settled the bias raises BIAS_O
    * - divided and within 1 dB (MUTE low, ``wake`` row, worst of eight enable phases)
      - 7.9 ns (ff_hot) to 29.2 ns (ss_cold)
    * - MUTE released, COUNT = 0
-     - one reference cycle before READY
+     - one reference cycle before READY; the output follows within one output period
    * - READY, COUNT = 0
      - 75 ns plus BIAS_OK's time plus up to one reference cycle: about 80 to 105 ns at ff_hot and 96 to 121 ns at ss_cold, by the phase of CLK; each unit of COUNT adds 25 ns. The co-simulated wake reads 99.8 to 99.9 ns at every corner with CLK's first edge at EN.
 
 .. image:: wake.png
 
-The release is not tied to the output's phase. When it falls within about 400 ps before an output edge, the first output cycle after it can be stretched by up to 2.5 % of an input period (``mute_first_cycle``, below). That cycle lies before READY; the output is held to its row from READY on.
+The retimer compares the output buffer's gain-stage gates, which carry the output's phase while the output is held, and clocks a flip-flop on the edge where OUTP goes high. The held output is already high there, so the first rising edge comes about one output period after the release, after the buffer has woken. Over eight release times in one output period the first cycle after the release is 1.9995 to 2.0023 input periods at ss_cold and 2.0032 to 2.0042 at ss_hot (``make mute-sweep``, commit 2b0ce91, divider core extracted from its layout; one run of sixteen stopped at its last time point in ngspice and was read again from the same deck run 0.1 ns longer). Without input the output stays held, since nothing clocks the release, and it starts with a whole cycle when the input comes: with the input applied 15 ns after the release at ss_cold, the first cycle is 2.0018 input periods and 0.16 dB above the settled swing (the ``mute`` deck with the source's start moved, commit 2b0ce91). The retimer draws about 0.15 mA at tt.
 
 Characteristics
 ---------------
@@ -429,5 +429,4 @@ Not met
 The rows that are not met stand in ``signoff/pending`` with their best figures:
 
 * ``bias_startup``: every bias output within 2 mV of its final value in at most 20 ns. It takes 16.2 ns at ff_hot, 22.7 ns at tt, 32.5 ns at ss_hot and 41.2 ns at ss_cold after six recorded attempts. The wake row, which the output's settling decides, is met at every corner all the same.
-* ``mute_first_cycle``: the first output cycle after the mute release reads 2.0482 input periods at ss_hot against 1.98 to 2.02, because the release is not tied to the output's phase.
 * The regeneration gain at 2.6 GHz is 1.39 at ff_hot against the design target of 1.5 to 2.0 (``regeneration-spread``); the loop starts from a small seed at every band point regardless.

@@ -76,7 +76,7 @@ Faults
      - minor
      - MUTE released on a reference edge can leave a runt first pulse.
      - Retimed release or a note in the datasheet.
-     - ``mute`` bench, release 50 ns after EN, drawn core, CI run of commit b6c296a: the first output cycle is at worst 2.0482 (ss_hot) against 1.98 to 2.02 (``mute_first_cycle``, in ``signoff/pending``). In the co-simulated wake the first cycle after READY reads 2.0000 to 2.0001 at every corner and CLK delay, and the first cycle after the release 2.0259 at one CLK delay in eight at ss_cold (``make cosim-sweep``). The retimed release is not in the macro yet, so the datasheet says that the first cycle after the release can be stretched.
+     - The release is retimed inside the macro (``cells/mute_retimer.sp``): a comparator on the output buffer's gain-stage gates clocks a flip-flop that releases the buffer's mute on the edge where OUTP goes high. ``mute`` bench, release 50 ns after EN, divider core extracted from its layout, commit 2b0ce91: the first output cycle is 1.9995 (tt), 1.9996 (ss_cold), 2.0034 (ss_hot) and 1.9997 (ff_hot) against 1.98 to 2.02 (``mute_first_cycle``); before the retimer it was 2.0482 at ss_hot (CI run of commit b6c296a). ``make mute-sweep``, eight release times over one output period, same commit: 1.9995 to 2.0023 at ss_cold and 2.0032 to 2.0042 at ss_hot. One of the sixteen runs (ss_hot, release 50.521 ns) stopped at its last time point with ngspice's "timestep too small" and gave no figure; the same deck run to 81.9 or 82.1 ns, or with a 5 ps step limit, reads 2.0033 there. ``make cosim-sweep``, co-simulated wake at ss_cold over eight CLK delays, same commit: the first cycle after the release is 1.9996 to 2.0022 (2.0259 at one delay in eight before the retimer) and after READY 2.0000 to 2.0001. The retimer costs 0.27 mW at tt (``power`` row, ``function`` bench, 16.45 mW against 16.18 mW in the CI run of commit b6c296a), under the 0.3 mA allowed for it.
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.
@@ -91,7 +91,7 @@ Faults
      - serious
      - MUTE and READY change on the same edge, so the first output pulse after READY may be short.
      - MUTE released one reference cycle before READY, checked by a co-simulated wake run.
-     - ``wake_cosim`` bench and the project row ``cosim_wake``: the whole circuit with the sequencer in d_cosim (Icarus), CLK from a 40 MHz source through a buf_2, every output cycle after READY within 1.98 to 2.02 input periods and 1 dB of the settled swing, at least 20 judged. At every corner READY comes 99.8 to 99.9 ns after EN, the first cycle after READY reads 2.0000 to 2.0001 and no cycle fails (circuit and sequencer of commit 6f95392). The ``function`` bench runs with the sequencer acting, so its rows judge the muted start as well.
+     - ``wake_cosim`` bench and the project row ``cosim_wake``: the whole circuit with the sequencer in d_cosim (Icarus), CLK from a 40 MHz source through a buf_2, every output cycle after READY within 1.98 to 2.02 input periods and 1 dB of the settled swing, at least 20 judged. At every corner READY comes 99.8 to 99.9 ns after EN, the first cycle after READY reads 2.0000 to 2.0001 and no cycle fails (circuit and sequencer of commit 6f95392, and again with the retimed release at commit 2b0ce91, where the first cycle after the release reads 1.9995 to 2.0077). The ``function`` bench runs with the sequencer acting, so its rows judge the muted start as well.
    * - S1-1
      - serious
      - The loop divided only on about 30 degrees of parasitic lag, so ss_cold never divided and 4 fF more on DIV lost the state.
@@ -116,7 +116,7 @@ Faults
      - serious
      - MUTE was a DC source in every bench.
      - A mute bench from power-down on, released 50 ns after EN.
-     - ``mute`` bench with three project rows (muted output under 20 mVpp, first cycle divided, first cycle within 1 dB). The output buffer was redesigned for it (``doc/failures.rst``). The muted output and the first cycle's swing are met at every corner on the drawn core; the muted output moves by 13.2 mVpp at ss_cold, the worst corner. The first cycle's length misses at ss_cold and ss_hot (next row, DR-12).
+     - ``mute`` bench with three project rows (muted output under 20 mVpp, first cycle divided, first cycle within 1 dB). The output buffer was redesigned for it (``doc/failures.rst``). The muted output and the first cycle's swing are met at every corner on the drawn core; the muted output moves by 13.2 mVpp at ss_cold, the worst corner. The first cycle's length missed at ss_cold and ss_hot until the release was retimed (next row, DR-12).
    * - S1-6
      - minor
      - The reference buffers' stability was not shown.
@@ -191,7 +191,7 @@ Faults
      - minor
      - 2.4 GHz is 60 times 40 MHz, so a co-simulated wake with a fixed CLK delay releases MUTE at one or two output phases only.
      - A CLK-delay sweep over one output period at ss_cold outside CI.
-     - ``make cosim-sweep``: eight CLK delays over 833 ps at ss_cold (circuit and sequencer of commit 6f95392). The first cycle after READY reads 2.0000 to 2.0001 at every delay and no cycle after READY fails; the first cycle after the release reads 1.9969 to 2.0067 at seven delays and 2.0259 at 1104 ps, the one release phase in eight that the mute row also misses.
+     - ``make cosim-sweep``: eight CLK delays over 833 ps at ss_cold. With the retimed release (commit 2b0ce91) the first cycle after the release reads 1.9996 to 2.0022 and the first cycle after READY 2.0000 to 2.0001, and no cycle after READY fails. Before it (circuit and sequencer of commit 6f95392) the first cycle after the release read 2.0259 at 1104 ps, the one release phase in eight that the mute row also missed.
    * - D3-6
      - minor
      - Device comments that did not match simulated values (the lag stage's load 921 ohm against 1.08 kohm, the mixer load 443 ohm against 420).

@@ -129,9 +129,16 @@ With the 310 MHz coupling corner the ``mute`` bench at ss_cold read a first cycl
 
 A probe of the output buffer alone, not kept in the repository, shows the same: ss_cold models, a 1.2 GHz sine of 0.7 Vpp on DIV, MUTE released through a standard-cell buffer at sixteen phases of one output period, and the load flip-flops on OUTP and OUTN. The first cycle is 1.998 to 2.001 wherever the first rising edge comes 480 ps or more after the release, and 2.0227 where it comes 421 ps after.
 
-Cause: while muted the output pair is off and the tail is steered to OUTN. When the release falls where the divider wants OUTP low, the output must first flip, and that takes about 400 ps: the gain stage's supply and the output pair's gates rise, and the output nodes slew through 2.5 kohm. An edge due within that time is distorted, so the first cycle's start moves. Any release that is not tied to the output's phase lands in that window now and then; DR-12 of the design review asks for a release retimed to the output, which is not built.
+Cause: while muted the output pair is off and the tail is steered to OUTN. When the release falls where the divider wants OUTP low, the output must first flip, and that takes about 400 ps: the gain stage's supply and the output pair's gates rise, and the output nodes slew through 2.5 kohm. An edge due within that time is distorted, so the first cycle's start moves. Any release that is not tied to the output's phase lands in that window now and then.
 
-Not fixed: ``mute_first_cycle`` is listed in ``signoff/pending``.
+Fix: the mute retimer (``cells/mute_retimer.sp``, DR-12 of the design review). A comparator on the gain stage's gates GP and GN clocks a flip-flop that passes the release to the output buffer's mute devices only on the edge where OUTP goes high. The muted output is already high there, so it has nothing to flip, and the first rising edge comes about one output period after the release. MUTE rising still mutes at once, through the output NAND.
+
+Retimed release too late at ss_hot
+----------------------------------
+
+The first retimer clocked a transmission-gate flip-flop from two inverters behind an 88 uA comparator and drove the mute devices through a NOR and an inverter. The ``mute`` bench at ss_hot read a first cycle of 2.0239 input periods, the same at four release times over one output period, so the release was tied to the output but came too late. A probe of the mute deck with the retimer's nodes saved, not kept in the repository, put the retimed release 465 ps after the GP - GN crossing: 80 ps in the comparator, 118 ps in the two clock inverters and 267 ps from the clock to the mute line, most of it in the NOR's stacked pull-up. The first rising output edge then came 465 ps after the release, inside the buffer's wake time.
+
+Fix: the comparator's output clocks the flip-flop directly, with one inverter for the gates' other halves; the slave's n-channel gate alone passes the release, so it starts early on the clock's rise; the slave output drives a NAND with MUTE's inverse, which pulls the mute line down through two stacked devices; the comparator runs at 150 uA. The same probe puts the release 327 ps (ss_hot) and 361 ps (ss_cold) after the crossing, and the first rising edge 611 ps and 566 ps after it.
 
 Open LO net from a via with no cut
 ----------------------------------

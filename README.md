@@ -1,6 +1,6 @@
 # Orrmill
 
-Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, built as a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The loop's phase is designed: the mixer's load pole, the lag stage's input lattice and its output pole give the loop the lag that a one-pole loop lacks, and the lag stage makes up their loss of gain. The lattice crosses each lag input capacitor to the other side's DIV, so its right half-plane zero adds lag without loss and the loop starts from a small seed at every band point and corner; the kick only sets the wake time. The coupling high-pass at the LO gates sits near 310 MHz for the differential signal, which damps a slow offset mode of the DC-coupled lag stage and followers. Without input the loop gain is zero, so the macro gives an output only while the input drives it. The radar switches the macro off between chirps, and a constant-gm bias with a precharge and a deterministic kick wakes it in a defined time.
+Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, built as a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The loop's phase is designed: the mixer's load pole, the lag stage's input lattice and its output pole give the loop the lag that a one-pole loop lacks, and the lag stage makes up their loss of gain. The lattice crosses each lag input capacitor to the other side's DIV, so its right half-plane zero adds lag without loss and the loop starts from a small seed at every band point and corner; the kick only sets the wake time. The coupling high-pass at the LO gates sits near 310 MHz for the differential signal, which damps a slow offset mode of the DC-coupled lag stage and followers. Without input the loop gain is zero, so the macro gives an output only while the input drives it. The output buffer's mute is released only on the edge where OUTP goes high, so the output starts with a whole cycle. The radar switches the macro off between chirps, and a constant-gm bias with a precharge and a deterministic kick wakes it in a defined time.
 
 ```
              C_in (board)                                      to flip-flop clock pins
@@ -10,6 +10,7 @@ Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synth
                                           |   +-- C_c, R_lo <-- followers <-- lag stage
                                           +------------ KICK ----------------+
  EN --> bias (constant-gm core, start-up, power-down, references, precharge, kick) --> tails, VICM, VRFCM, VLOCM, PRE, KICK, BIAS_OK
+ MUTE --> mute_retimer (comparator on the buffer's gain-stage gates, flip-flop) --> the buffer's mute, released where OUTP rises
 ```
 
 The divider core is drawn in Magic by `layout/divider_core.tcl` from the PDK's device generators (74.4 by 79.65 um), and every whole-circuit run simulates its extraction.
@@ -63,7 +64,7 @@ Configuration `signoff/orrmill.toml`, verdict OPEN. The drawn-core column comes 
 | model_fit_band | at least 2.6 GHz | 2.9078 GHz (ss_hot) | not run | met |
 <!-- end of results -->
 
-The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The status column judges the drawn core, as the sign-off does; no schematic run was made at this commit. The rows that are not met are listed with their reasons in `signoff/pending`: the bias start-up (20 ns, missed at tt, ss_cold and ss_hot after six recorded attempts in `doc/attempts/`), the first cycle after the mute release (`mute_first_cycle`, 2.0482 at ss_hot, because the release is not yet retimed to the output; `doc/failures.rst`, first cycle after the mute release), and the rows of the wake sequencer, which is not built yet. The model's upper edge at 400 mVpp lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the whole circuit's (`model/README.md`). On the schematic, whose core lacks its drawn wiring, the loop does not divide at ff_hot and 1.8 GHz from two of four enable phases, where the drawn core divides (`schematic-low-edge` in `signoff/pending`). A row reads "not measured" when at least one of its runs gave no figure, which would mean that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the bias scaling, the regeneration, headroom, load pole, seed, late-input, band map, model and crossing runs.
+The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The status column judges the drawn core, as the sign-off does; no schematic run was made at this commit. The rows that are not met are listed with their reasons in `signoff/pending`: the bias start-up (20 ns, missed at tt, ss_cold and ss_hot after six recorded attempts in `doc/attempts/`), the first cycle after the mute release (`mute_first_cycle`, 2.0482 at ss_hot, because the release is not yet retimed to the output; `doc/failures.rst`, first cycle after the mute release), and the rows of the wake sequencer, which is not built yet. The model's upper edge at 400 mVpp lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the whole circuit's (`model/README.md`). On the schematic, whose core lacks its drawn wiring, the loop does not divide at ff_hot, 1.8 GHz and 400 mVpp from any of the four enable phases, where the drawn core divides (`schematic-low-edge` in `signoff/pending`). A row reads "not measured" when at least one of its runs gave no figure, which would mean that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the bias scaling, the regeneration, headroom, load pole, seed, late-input, band map, model and crossing runs.
 
 The CI run of commit b6c296a on a clean clone, with an empty HOME, took 3017 s on eight cores: packages 27 s, tests 113 s, layout 2 s, model 0 s, `signoff/core.toml` 16 s and `signoff/orrmill.toml` 2859 s, of which the rows took 2760 s and the two planted faults 98 s. It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit. This is over the 30 minutes that CI aims at and well within its 120. The whole-circuit stage ran beside other simulations on the same machine for most of its time; the CI run of commit 702c483, with the same benches, took 2423 s in all, of which 2154 s for the rows, and failed only on `model_agreement` (13.2 % at ss_cold). The rows' time is set by the band row's 48 transients at four enable phases, the mismatch samples and the model bench, whose transistor search takes 390 to 509 s a corner in three or four rounds of two runs.
 
@@ -82,6 +83,8 @@ Both commands install the Python packages they need (numpy, scipy, matplotlib an
     make model-sweep   # the Verilog-A model's edges against amplitude, with the band map's points
     make sequencer     # the sequencer's logic bench and reset test in Icarus
     make flow          # the sequencer's OpenROAD flow with its slack and violations
+    make cosim-sweep   # the co-simulated wake at ss_cold over eight CLK delays, outside CI
+    make mute-sweep    # the first cycle after the mute release at eight release times, ss_cold and ss_hot, outside CI
     python3 -m model.loop   # the behavioural loop's band at the hot corners' scalings
     python3 -m model.stability   # Floquet multipliers of the loop's divided orbit against L and the coupling corner
     python3 -m model.stability --start   # the window in which a small seed grows, against L and the lattice zero
@@ -103,13 +106,13 @@ The project is signed off by the `signoff` command, a tool that the project need
 | READY | output | the output is divided and settled |
 | MUTE, BIAS_OK | internal | from the sequencer to the analog top, and back |
 
-The wake sequencer (`rtl/wake_sequencer.sv`) synchronises EN and BIAS_OK by two flops each. READY rises two reference cycles plus COUNT after both are seen, MUTE falls one cycle before it, and EN low mutes and clears READY at once. With BIAS_OK already high, READY comes at least 50 ns after EN at any phase of EN.
+The wake sequencer (`rtl/wake_sequencer.sv`) synchronises EN and BIAS_OK by two flops each. READY rises two reference cycles plus COUNT after both are seen, MUTE falls one cycle before it, and EN low mutes and clears READY at once. Inside the macro the mute retimer passes MUTE's fall to the output buffer at the next edge where OUTP goes high, and its rise at once. With BIAS_OK already high, READY comes at least 50 ns after EN at any phase of EN.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a file: `input_buffer`, `mixer`, `feedback`, `divider_core`, `output_buffer`, `bias` with `reference_buffer` and `bias_logic`, and the analog top `orrmill` |
+| `cells/` | one SPICE subcircuit a file: `input_buffer`, `mixer`, `feedback`, `divider_core`, `output_buffer`, `mute_retimer`, `bias` with `reference_buffer` and `bias_logic`, and the analog top `orrmill` |
 | `benches/` | ngspice decks on the whole circuit, sharing `fixture.sp` and `drive.sp`; `core.sp` on the drawn core alone; `seed.patch` and `late.patch` for the seed and late-input runs; `load_pole.sp`, `harmonic.sp` and `values.sp` for records that no row of the sign-off judges |
 | `layout/` | the Magic script of the divider core and its picture script |
 | `rtl/`, `tb/` | the wake sequencer, its self-checking bench against a reference model, its Icarus reset test and the `sequencer` command bench (`tb/run.py`) |
