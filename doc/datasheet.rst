@@ -3,7 +3,7 @@ Orrmill divide-by-two prescaler
 
 Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The output drives the clock pins of sky130_fd_sc_hd flip-flops through a CML buffer with a mute input, whose release is retimed to the output inside the macro. The macro is switched off between chirps, and a wake sequencer on the chip's 40 MHz reference holds the output muted after enable and raises READY once it is divided and settled.
 
-At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp. The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot. These edges come from the band map (``make band`` at commit 28c20f7, divide bench, divider core extracted from its layout, edges to 0.05 GHz at enable phase 0, with an eight-phase sweep at each edge); the circuit has not changed since that commit.
+At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp. The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot. These edges come from the band map (``make band`` at commit 28c20f7, divide bench, divider core extracted from its layout, edges to 0.05 GHz at enable phase 0, with an eight-phase sweep at each edge). The loop has not changed since; the mute retimer, added later, loads the output buffer's gain-stage gates. With it (commit 8fc17d7) the four edges that set these figures were run again from all eight enable phases at the innermost divided point and the first point outside: 8, 6, 8 and 8 of 8 phases divide at 1.60 GHz (ss_cold, 150 mVpp), 1.50 GHz (ff_hot, 400 mVpp), 2.65 GHz (ss_hot, 150 mVpp) and 2.95 GHz (ss_hot, 400 mVpp), against 8, 5, 8 and 8 in the band map, and 2, 4, 0 and 0 of 8 at the points outside, against 1, 3, 0 and 0.
 
 .. image:: band_map.png
 
@@ -88,7 +88,38 @@ EN high starts the bias. When its references have settled the bias raises BIAS_O
 
 .. image:: wake.png
 
-The retimer compares the output buffer's gain-stage gates, which carry the output's phase while the output is held, and clocks a flip-flop on the edge where OUTP goes high. The held output is already high there, so the first rising edge comes about one output period after the release, after the buffer has woken. Over eight release times in one output period the first cycle after the release is 1.9995 to 2.0023 input periods at ss_cold and 2.0032 to 2.0042 at ss_hot (``make mute-sweep``, commit 2b0ce91, divider core extracted from its layout; one run of sixteen stopped at its last time point in ngspice and was read again from the same deck run 0.1 ns longer). Without input the output stays held, since nothing clocks the release, and it starts with a whole cycle when the input comes: with the input applied 15 ns after the release at ss_cold, the first cycle is 2.0018 input periods and 0.16 dB above the settled swing (the ``mute`` deck with the source's start moved, commit 2b0ce91). The retimer draws about 0.15 mA at tt.
+The retimer compares the output buffer's gain-stage gates, which carry the output's phase while the output is held, and clocks a flip-flop on the edge where OUTP goes high. The held output is already high there, so the first rising edge comes about one output period after the release, after the buffer has woken. The release comes at the first such edge after a falling edge that saw MUTE low, one to two output periods after MUTE falls. While EN is low MUTE passes straight, so a macro enabled with MUTE low starts unmuted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First cycle after the release, input periods (1.98 to 2.02)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 2.4 GHz, 400 mVpp, release 50 ns after EN (``mute`` bench)
+     - 1.9996
+     - 1.9985
+     - 2.0035
+     - 1.9998
+   * - 2.4 GHz, 400 mVpp, eight release times over one output period (``make mute-sweep``)
+     - not run
+     - 1.9984 to 1.9985
+     - 2.0035 (7 of 8; one run stopped in ngspice)
+     - not run
+   * - 2.4 GHz, 400 mVpp, co-simulated wake over eight CLK delays (``make cosim-sweep``)
+     - not run
+     - 1.9984 to 1.9985
+     - not run
+     - not run
+   * - 2.6 GHz, 150 mVpp, release 50 ns after EN (``mute`` bench)
+     - not run
+     - 2.0014
+     - 2.0246, 1.1 dB low
+     - not run
+
+Runs at commit 8fc17d7, divider core extracted from its layout. At the band top, at ss_hot and 150 mVpp, the first cycle after the release is 0.25 % outside its bound and its swing 0.1 dB outside: the release lands 58 ps before the output's next falling edge, which the buffer's wake delays (``doc/failures.rst``). That cycle lies before READY; from READY on every cycle is held to its row. Without input the output stays held, since nothing clocks the release, and it starts with a whole cycle when the input comes: with the input applied 15 ns after the release at ss_cold, the first cycle is 1.9991 input periods and 0.16 dB above the settled swing (the ``mute`` deck with the source's start moved, commit 8fc17d7). The retimer draws 0.21 mA at tt and adds 0.8 uA to the power-down current at ff_hot.
 
 Characteristics
 ---------------

@@ -76,7 +76,7 @@ Faults
      - minor
      - MUTE released on a reference edge can leave a runt first pulse.
      - Retimed release or a note in the datasheet.
-     - The release is retimed inside the macro (``cells/mute_retimer.sp``): a comparator on the output buffer's gain-stage gates clocks a flip-flop that releases the buffer's mute on the edge where OUTP goes high. ``mute`` bench, release 50 ns after EN, divider core extracted from its layout, commit 2b0ce91: the first output cycle is 1.9995 (tt), 1.9996 (ss_cold), 2.0034 (ss_hot) and 1.9997 (ff_hot) against 1.98 to 2.02 (``mute_first_cycle``); before the retimer it was 2.0482 at ss_hot (CI run of commit b6c296a). ``make mute-sweep``, eight release times over one output period, same commit: 1.9995 to 2.0023 at ss_cold and 2.0032 to 2.0042 at ss_hot. One of the sixteen runs (ss_hot, release 50.521 ns) stopped at its last time point with ngspice's "timestep too small" and gave no figure; the same deck run to 81.9 or 82.1 ns, or with a 5 ps step limit, reads 2.0033 there. ``make cosim-sweep``, co-simulated wake at ss_cold over eight CLK delays, same commit: the first cycle after the release is 1.9996 to 2.0022 (2.0259 at one delay in eight before the retimer) and after READY 2.0000 to 2.0001. The retimer costs 0.27 mW at tt (``power`` row, ``function`` bench, 16.45 mW against 16.18 mW in the CI run of commit b6c296a), under the 0.3 mA allowed for it.
+     - The release is retimed inside the macro (``cells/mute_retimer.sp``): a comparator on the output buffer's gain-stage gates clocks a flip-flop, behind a first latch on the falling edge, that releases the buffer's mute on the edge where OUTP goes high. ``mute`` bench, release 50 ns after EN, divider core extracted from its layout, commit 8fc17d7: the first output cycle is 1.9996 (tt), 1.9985 (ss_cold), 2.0035 (ss_hot) and 1.9998 (ff_hot) against 1.98 to 2.02 (``mute_first_cycle``); before the retimer it was 2.0482 at ss_hot (CI run of commit b6c296a). ``make mute-sweep``, eight release times over one output period, same commit: 1.9984 to 1.9985 at ss_cold and 2.0035 at ss_hot. One of the sixteen runs (ss_hot, release 50.521 ns) stopped at its last time point with ngspice's "timestep too small" and gave no figure, as the same run did at commit 2b0ce91, where the deck run 0.1 ns longer read 2.0033. ``make cosim-sweep``, co-simulated wake at ss_cold over eight CLK delays, same commit: the first cycle after the release is 1.9984 to 1.9985 (2.0259 at one delay in eight before the retimer) and after READY 2.0000 to 2.0001. At 2.6 GHz and 150 mVpp the first cycle after the release is 2.0014 at ss_cold and 2.0246 at ss_hot, 1.1 dB low (``doc/failures.rst``, first cycle after the release at the band top); the datasheet gives it. The retimer costs 0.39 mW at tt (``function`` bench, 16.57 mW against 16.18 mW in the CI run of commit b6c296a), 0.21 mA, under the 0.3 mA allowed for it, and 0.8 uA of the power-down current at ff_hot (1.17 uA against 0.36 uA).
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.
@@ -91,7 +91,7 @@ Faults
      - serious
      - MUTE and READY change on the same edge, so the first output pulse after READY may be short.
      - MUTE released one reference cycle before READY, checked by a co-simulated wake run.
-     - ``wake_cosim`` bench and the project row ``cosim_wake``: the whole circuit with the sequencer in d_cosim (Icarus), CLK from a 40 MHz source through a buf_2, every output cycle after READY within 1.98 to 2.02 input periods and 1 dB of the settled swing, at least 20 judged. At every corner READY comes 99.8 to 99.9 ns after EN, the first cycle after READY reads 2.0000 to 2.0001 and no cycle fails (circuit and sequencer of commit 6f95392, and again with the retimed release at commit 2b0ce91, where the first cycle after the release reads 1.9995 to 2.0077). The ``function`` bench runs with the sequencer acting, so its rows judge the muted start as well.
+     - ``wake_cosim`` bench and the project row ``cosim_wake``: the whole circuit with the sequencer in d_cosim (Icarus), CLK from a 40 MHz source through a buf_2, every output cycle after READY within 1.98 to 2.02 input periods and 1 dB of the settled swing, at least 20 judged. At every corner READY comes 99.8 to 99.9 ns after EN, the first cycle after READY reads 2.0000 to 2.0001 and no cycle fails (circuit and sequencer of commit 6f95392, and again with the retimed release at commit 8fc17d7, where the first cycle after the release reads 1.9985 to 2.0035). The ``function`` bench runs with the sequencer acting, so its rows judge the muted start as well.
    * - S1-1
      - serious
      - The loop divided only on about 30 degrees of parasitic lag, so ss_cold never divided and 4 fF more on DIV lost the state.
@@ -191,7 +191,7 @@ Faults
      - minor
      - 2.4 GHz is 60 times 40 MHz, so a co-simulated wake with a fixed CLK delay releases MUTE at one or two output phases only.
      - A CLK-delay sweep over one output period at ss_cold outside CI.
-     - ``make cosim-sweep``: eight CLK delays over 833 ps at ss_cold. With the retimed release (commit 2b0ce91) the first cycle after the release reads 1.9996 to 2.0022 and the first cycle after READY 2.0000 to 2.0001, and no cycle after READY fails. Before it (circuit and sequencer of commit 6f95392) the first cycle after the release read 2.0259 at 1104 ps, the one release phase in eight that the mute row also missed.
+     - ``make cosim-sweep``: eight CLK delays over 833 ps at ss_cold. With the retimed release (commit 8fc17d7) the first cycle after the release reads 1.9984 to 1.9985 and the first cycle after READY 2.0000 to 2.0001, and no cycle after READY fails. Before it (circuit and sequencer of commit 6f95392) the first cycle after the release read 2.0259 at 1104 ps, the one release phase in eight that the mute row also missed.
    * - D3-6
      - minor
      - Device comments that did not match simulated values (the lag stage's load 921 ohm against 1.08 kohm, the mixer load 443 ohm against 420).
@@ -334,6 +334,8 @@ Band map
      - 1200 mVpp
      - 1.50 GHz (2 of 8; 2 of 8 at 1.45)
      - 3.80 GHz (8 of 8; 0 of 8 at 3.85)
+
+With the mute retimer (commit 8fc17d7), which loads the output buffer's gain-stage gates, the four edges below were run again from all eight phases at the innermost divided point and the first point outside (divide bench): 8, 6, 8 and 8 of 8 phases divide at 1.60 GHz (ss_cold, 150 mVpp), 1.50 GHz (ff_hot, 400 mVpp), 2.65 GHz (ss_hot, 150 mVpp) and 2.95 GHz (ss_hot, 400 mVpp), and 2, 4, 0 and 0 of 8 at 1.55, 1.45, 2.70 and 3.00 GHz. The rest of the map was not run again.
 
 At the worst corners the band runs from 1.60 GHz (ss_cold) to 2.65 GHz (ss_hot) at 150 mVpp and from 1.50 GHz (ff_hot) to 2.95 GHz (ss_hot) at 400 mVpp, so 1.8 to 2.6 GHz is covered at every amplitude, with 2 % to spare at ss_hot and 150 mVpp. The upper edges hold from nearly every phase and no phase divides beyond them, except at ss_cold and 150 mVpp, where 7 of 8 phases still divide at 2.95 GHz, 0.05 GHz above the edge found at phase 0, so that edge is set by the phase it was searched at. The lower edges are ragged. Below the window in which a small seed grows, the divided state still exists, and the kick reaches it from some enable phases and not others, so 1 to 8 phases divide at the lower edge and up to 3 below it. The band points themselves start from a small seed and from every phase (band row, seed and late-input runs above), so the kick sets the time there and not whether the loop divides.
 

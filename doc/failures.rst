@@ -131,14 +131,42 @@ A probe of the output buffer alone, not kept in the repository, shows the same: 
 
 Cause: while muted the output pair is off and the tail is steered to OUTN. When the release falls where the divider wants OUTP low, the output must first flip, and that takes about 400 ps: the gain stage's supply and the output pair's gates rise, and the output nodes slew through 2.5 kohm. An edge due within that time is distorted, so the first cycle's start moves. Any release that is not tied to the output's phase lands in that window now and then.
 
-Fix: the mute retimer (``cells/mute_retimer.sp``, DR-12 of the design review). A comparator on the gain stage's gates GP and GN clocks a flip-flop that passes the release to the output buffer's mute devices only on the edge where OUTP goes high. The muted output is already high there, so it has nothing to flip, and the first rising edge comes about one output period after the release. MUTE rising still mutes at once, through the output NAND.
+Fix: the mute retimer (``cells/mute_retimer.sp``, DR-12 of the design review). A comparator on the gain stage's gates GP and GN clocks a flip-flop that passes the release to the output buffer's mute devices only on the edge where OUTP goes high. The muted output is already high there, so it has nothing to flip, and the first rising edge comes about one output period after the release. MUTE rising still mutes at once, through the output NAND. The retimer took four more fixes, below.
 
 Retimed release too late at ss_hot
 ----------------------------------
 
 The first retimer clocked a transmission-gate flip-flop from two inverters behind an 88 uA comparator and drove the mute devices through a NOR and an inverter. The ``mute`` bench at ss_hot read a first cycle of 2.0239 input periods, the same at four release times over one output period, so the release was tied to the output but came too late. A probe of the mute deck with the retimer's nodes saved, not kept in the repository, put the retimed release 465 ps after the GP - GN crossing: 80 ps in the comparator, 118 ps in the two clock inverters and 267 ps from the clock to the mute line, most of it in the NOR's stacked pull-up. The first rising output edge then came 465 ps after the release, inside the buffer's wake time.
 
-Fix: the comparator's output clocks the flip-flop directly, with one inverter for the gates' other halves; the slave's n-channel gate alone passes the release, so it starts early on the clock's rise; the slave output drives a NAND with MUTE's inverse, which pulls the mute line down through two stacked devices; the comparator runs at 150 uA. The same probe puts the release 327 ps (ss_hot) and 361 ps (ss_cold) after the crossing, and the first rising edge 611 ps and 566 ps after it.
+Fix: the slave's output drives a NAND with MUTE's inverse, which pulls the mute line down through two stacked devices, and the comparator runs at 150 uA. With the comparator's output as the clock the same probe put the release 327 ps (ss_hot) and 361 ps (ss_cold) after the crossing.
+
+Output held muted near the upper band edge
+------------------------------------------
+
+That comparator output, used straight as the clock, swung only from 0.19 to 1.03 V at ss_cold and 2.95 GHz, where GP - GN is small, and the flip-flop took its state from the operating point. In the ``model`` bench, whose runs never mute, it started muted and never released, so the whole circuit's upper edge at 400 mVpp read 2.924 GHz at ss_cold against 3.296 GHz before, and ``model_agreement`` 13.2 % (CI run of commit d00f1cd). DIV divided there; only the output stayed static.
+
+Fix: the comparator runs at 200 uA into one inverter, which gives a rail-to-rail clock, and EN low resets the slave, so that MUTE passes straight while the macro is disabled and a macro enabled unmuted starts released. A ``divide`` run at ss_cold and 2.95 GHz then gives 2404 mV of divided output.
+
+Release one cycle late at one release phase
+-------------------------------------------
+
+Over eight release times at ss_cold (``make mute-sweep``) the first cycle was 1.9981 to 1.9984 at seven and 2.0547 at 50.521 ns, where MUTE fell just before a clock edge and the master caught the request half way; the slave then released late.
+
+Fix: a first latch, open while the clock is high, takes the request before the master, so a request caught near a falling edge has half an output period to settle before the master passes it. The release now comes at the first rising edge after a falling edge that saw the request.
+
+Slow request in the co-simulated wake
+-------------------------------------
+
+With the first latch the ``wake_cosim`` bench at ss_cold read a first cycle of 2.0163 after the release. MUTE's inverse rose in about 400 ps through a 1.3 um pull-up that drives the output NAND and three gates, and the first latch's weak keeper drove the master, which reached only 1.1 V by the next rising edge; the slave then took 186 ps to pass the release.
+
+Fix: a 3 um pull-up for the request, a separate output inverter for the first latch and a wider master gate. The co-simulated wake reads 1.9985 at ss_cold.
+
+First cycle after the release at the band top, ss_hot
+-----------------------------------------------------
+
+At 2.6 GHz and 150 mVpp the ``mute`` bench reads a first cycle of 2.0246 at ss_hot, 1.1 dB below the settled swing, and 2.0014 at ss_cold (commit 8fc17d7). A probe with the retimer's nodes saved puts the release 327 ps after the GP - GN crossing (47 ps comparator, 71 ps clock, 71 ps slave, 71 ps slave output, 67 ps NAND), so the next falling edge of GP comes 58 ps after the release. The buffer needs about 200 ps to wake: the output falls 210 ps after GP instead of about 100 ps, the following rising edge comes early and the first cycle is 8 ps long. The mute rows are held at 2.4 GHz and 400 mVpp, where the falling edge comes 90 ps after the release and the first cycle is 2.0035.
+
+Not fixed: a release this far into the output's high half needs either a chain under about 150 ps at ss_hot or a buffer that wakes without cutting its gain stage's supply. The datasheet gives the figure.
 
 Open LO net from a via with no cut
 ----------------------------------
