@@ -64,7 +64,7 @@ Configuration `signoff/orrmill.toml`, verdict OPEN. The drawn-core column comes 
 | model_fit_band | at least 2.6 GHz | 2.9078 GHz (ss_hot) | not run | met |
 <!-- end of results -->
 
-The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The status column judges the drawn core, as the sign-off does; no schematic run was made at this commit. The rows that are not met are listed with their reasons in `signoff/pending`: the bias start-up (20 ns, missed at tt, ss_cold and ss_hot after six recorded attempts in `doc/attempts/`), the first cycle after the mute release (`mute_first_cycle`, 2.0482 at ss_hot, because the release is not yet retimed to the output; `doc/failures.rst`, first cycle after the mute release), and the rows of the wake sequencer, which is not built yet. The model's upper edge at 400 mVpp lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the whole circuit's (`model/README.md`). On the schematic, whose core lacks its drawn wiring, the loop does not divide at ff_hot, 1.8 GHz and 400 mVpp from any of the four enable phases, where the drawn core divides (`schematic-low-edge` in `signoff/pending`). A row reads "not measured" when at least one of its runs gave no figure, which would mean that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the bias scaling, the regeneration, headroom, load pole, seed, late-input, band map, model and crossing runs.
+The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The status column judges the drawn core, as the sign-off does; no schematic run was made at this commit. The rows that are not met are listed with their reasons in `signoff/pending`: the bias start-up (20 ns, missed at tt, ss_cold and ss_hot after six recorded attempts in `doc/attempts/`), the first cycle after the mute release (`mute_first_cycle`, 2.0482 at ss_hot, because the release is not yet retimed to the output; `doc/failures.rst`, first cycle after the mute release), and the rows of the wake sequencer, which is not built yet. The model's upper edge at 400 mVpp lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the whole circuit's (`model/README.md`). On the schematic, whose core lacks its drawn wiring, the loop does not divide at ff_hot, 1.8 GHz and 400 mVpp from three of the four enable phases, where the drawn core divides (`schematic-low-edge` in `signoff/pending`). A row reads "not measured" when at least one of its runs gave no figure, which would mean that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the bias scaling, the regeneration, headroom, load pole, seed, late-input, band map, model and crossing runs.
 
 The CI run of commit b6c296a on a clean clone, with an empty HOME, took 3017 s on eight cores: packages 27 s, tests 113 s, layout 2 s, model 0 s, `signoff/core.toml` 16 s and `signoff/orrmill.toml` 2859 s, of which the rows took 2760 s and the two planted faults 98 s. It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit. This is over the 30 minutes that CI aims at and well within its 120. The whole-circuit stage ran beside other simulations on the same machine for most of its time; the CI run of commit 702c483, with the same benches, took 2423 s in all, of which 2154 s for the rows, and failed only on `model_agreement` (13.2 % at ss_cold). The rows' time is set by the band row's 48 transients at four enable phases, the mismatch samples and the model bench, whose transistor search takes 390 to 509 s a corner in three or four rounds of two runs.
 
