@@ -4,7 +4,7 @@
 * compared falls as gp rises, where outp goes high
 xpairx X GN T VSSA sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ 44 ua/um like the gain pair, so 0.34 vpp a side switches it
 xpairc COMPARED GP T VSSA sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ matches xpairx
-xtail T NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16  $ 200 ua at 8 ua/um, follows 1.7 ghz out at ss_cold
+xtail T NB VSSA VSSA sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16  $ 200 ua at 8 ua/um
 xloadx X X VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode
 xloadc COMPARED X VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ 0.9 of the diode, compared rests low without input
 xclamp COMPARED EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ holds compared high while disabled, no crowbar in the clock
@@ -18,8 +18,8 @@ xclockbp CLOCKB CLOCK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 * release request and disable
 xdisabledn DISABLED EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 xdisabledp DISABLED EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.18 keeps the leakage low at 105 c
-xrequestn REQUEST MUTE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives the output nand and three gates
-xrequestp REQUEST MUTE VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ request up in under 100 ps at ss_cold
+xrequestn REQUEST MUTE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives the output nand, two nands and the preset
+xrequestp REQUEST MUTE VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ drives the output nand, two nands and the preset
 
 * first latch, open while the clock is high, so that a request caught near a falling edge
 * has half an output period to settle before the master passes it; mute forces it low
@@ -37,8 +37,8 @@ xgate5n LK CLOCKB L VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 xgate5p LK CLOCK L VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ closes the keeper while the clock is low
 
 * master, open while the clock is low; mute forces its output high
-xgate1n LQ CLOCKB M VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ transmission gate, sets m well within half a period
-xgate1p LQ CLOCK M VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ transmission gate, sets m well within half a period
+xgate1n LQ CLOCKB M VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ transmission gate, wide for the master's set-up
+xgate1p LQ CLOCK M VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ transmission gate, wide for the master's set-up
 xnanda MB M NANDMID VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stacked pair
 xnandb NANDMID REQUEST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stacked pair
 xnandpa MB M VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ parallel pull-up

@@ -454,7 +454,7 @@ The ``model`` bench fits the loop model to block runs on the drawn core at each 
      - 3.739
      - 5.7 %
 
-Every corner is within the 8 % of ``model_agreement``. With DIV's impedance fitted as one pole, the CI run of commit 702c483 read 13.2 % at ss_cold; the lag stage's input RC is now a load on DIV in the model (``doc/failures.rst``, model upper edge high at ss_cold). The model's window lies below the transistors' band map at the lower edge at every corner (for example 0.911 against 1.35 GHz at ss_cold), because the lower edge of the whole circuit is set by the kick and the enable phase as much as by the loop (band map above); only the upper edge is held against the transistors.
+Every corner is within the 8 % of ``model_agreement``. In the CI run of commit bfc3045, with the mute retimer in the macro, the fits are the same and the transistor edges read 3.674 (tt), 3.324 (ss_cold), 2.971 (ss_hot) and 3.739 GHz (ff_hot), errors of 3.0, 0.4, 2.1 and 5.7 %. With DIV's impedance fitted as one pole, the CI run of commit 702c483 read 13.2 % at ss_cold; the lag stage's input RC is now a load on DIV in the model (``doc/failures.rst``, model upper edge high at ss_cold). The model's window lies below the transistors' band map at the lower edge at every corner (for example 0.911 against 1.35 GHz at ss_cold), because the lower edge of the whole circuit is set by the kick and the enable phase as much as by the loop (band map above); only the upper edge is held against the transistors.
 
 Headroom
 --------

@@ -119,7 +119,7 @@ def table(commit, schematic=None):
         if row.get("stretch"):
             status = "stretch, printed only"
         drawn = worst_figure(RUN, row)
-        plain = worst_figure(ROOT / schematic[0], row) if schematic else "not run"
+        plain = schematic_figure(row, schematic)
         lines.append(f"| {row['name']} | {limit_text(row)} | {drawn} | {plain} | {status} |")
     return "\n".join(lines)
 

@@ -178,7 +178,7 @@ Bench `model` in the CI run of commit b6c296a on a clean clone (`signoff run sig
 | ss_hot | 1.67 | 104.5 | 211.6, 163.4 | 154.3 | 0.75 | 2.26 | 0.843 to 2.908 | 2.945 | 1.3 % | 6 | 533 s |
 | ff_hot | 1.50 | 52.6 | 109.9, 81.9 | 91.6 | 0.67 | 2.11 | 1.643 to 3.953 | 3.739 | 5.7 % | 8 | 597 s |
 
-At tt the window at the fitted gain already holds a hole of one sweep point at 1.29 GHz, below its lower edge, so the split gain lies below the fitted gain there (split margin -19 %); the window's upper part is whole. At the other corners the fitted gain lies 25 to 29 % below the split. The model's windows at 150 and 1200 mVpp are 1.226 to 3.574 and 1.311 to 3.804 GHz at tt, 0.843 to 3.185 and 0.946 to 3.231 at ss_cold, 0.911 to 2.745 and 0.872 to 2.922 at ss_hot, and 1.551 to 3.489 and 1.675 to 4.010 at ff_hot. The fitted path lags 5 to 8 degrees more than the transient at f_out of 2.6 GHz and 13 to 29 degrees less than the AC run at 3 f_out. Of each corner's wall time the block runs took 57 to 72 s, the fit 1 to 2 s, the model's windows and split 28 to 52 s and the transistor search 390 to 509 s, in three or four rounds of two runs.
+At tt the window at the fitted gain already holds a hole of one sweep point at 1.29 GHz, below its lower edge, so the split gain lies below the fitted gain there (split margin -19 %); the window's upper part is whole. At the other corners the fitted gain lies 25 to 29 % below the split. The model's windows at 150 and 1200 mVpp are 1.226 to 3.574 and 1.311 to 3.804 GHz at tt, 0.843 to 3.185 and 0.946 to 3.231 at ss_cold, 0.911 to 2.745 and 0.872 to 2.922 at ss_hot, and 1.551 to 3.489 and 1.675 to 4.010 at ff_hot. The fitted path lags 5 to 8 degrees more than the transient at f_out of 2.6 GHz and 13 to 29 degrees less than the AC run at 3 f_out. Of each corner's wall time the block runs took 57 to 72 s, the fit 1 to 2 s, the model's windows and split 28 to 52 s and the transistor search 390 to 509 s, in three or four rounds of two runs. In the CI run of commit bfc3045, with the mute retimer in the macro, the fits are the same and the transistor edges read 3.674 (tt), 3.324 (ss_cold), 2.971 (ss_hot) and 3.739 GHz (ff_hot), errors of 3.0, 0.4, 2.1 and 5.7 %. There the transistor search took 140 to 168 s a corner, with no other simulations on the machine.
 
 With the fault planted, `model_fit.model_high_ghz` reads 2.518 GHz at ss_hot against 2.908 GHz without it (`signoff sim` of the `model_fit` bench on a patched copy of the working tree of commit b6c296a).
 
