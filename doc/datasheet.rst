@@ -78,15 +78,17 @@ EN high starts the bias. When its references have settled the bias raises BIAS_O
    * - Event
      - Time from EN
    * - BIAS_OK
-     - 5.1 ns (ff_hot) to 21.0 ns (ss_cold)
+     - 5.8 ns (ff_hot) to 21.0 ns (ss_cold)
    * - divided and within 1 dB (MUTE low, ``wake`` row, worst of eight enable phases)
-     - 7.9 ns (ff_hot) to 29.2 ns (ss_cold)
+     - 8.4 ns (ff_hot) to 29.3 ns (ss_cold)
    * - MUTE released, COUNT = 0
      - one reference cycle before READY; the output follows within one output period
    * - READY, COUNT = 0
-     - 75 ns plus BIAS_OK's time plus up to one reference cycle: about 80 to 105 ns at ff_hot and 96 to 121 ns at ss_cold, by the phase of CLK; each unit of COUNT adds 25 ns. The co-simulated wake reads 99.8 to 99.9 ns at every corner with CLK's first edge at EN (CI run of commit bfc3045).
+     - 75 ns plus BIAS_OK's time plus up to one reference cycle: about 81 to 106 ns at ff_hot and 96 to 121 ns at ss_cold, by the phase of CLK; each unit of COUNT adds 25 ns. The co-simulated wake reads 99.8 to 99.9 ns at every corner with CLK's first edge at EN (CI run of commit bfc3045).
 
 .. image:: wake.png
+
+BIAS_OK and the wake time come from the ``wake`` bench, and the curve from the ``wake_cosim`` bench at tt, both in the CI run of commit bfc3045.
 
 The retimer compares the output buffer's gain-stage gates, which carry the output's phase while the output is held, and clocks a flip-flop on the edge where OUTP goes high. The held output is already high there, so the first rising edge comes about one output period after the release, after the buffer has woken. The release comes at the first such edge after a falling edge that saw MUTE low, one to two output periods after MUTE falls. While EN is low MUTE passes straight, so a macro enabled with MUTE low starts unmuted.
 
