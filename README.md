@@ -67,7 +67,7 @@ Configuration `signoff/orrmill.toml`, verdict OPEN. The drawn-core column comes 
 
 The drawn-core figures simulate the divider core extracted from its layout (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. The status column judges the drawn core, as the sign-off does; the schematic column runs every block as a schematic, without mismatch samples, and the model and sequencer benches run on no schematic. The one row not met is the bias start-up (20 ns, missed at tt, ss_cold and ss_hot after six recorded attempts in `doc/attempts/`), listed with its reason in `signoff/pending`. The first cycle after the mute release is met since the release is retimed to the output inside the macro (`cells/mute_retimer.sp`; `doc/failures.rst`, first cycle after the mute release). The model's upper edge at 400 mVpp lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the whole circuit's (`model/README.md`). On the schematic, whose core lacks its drawn wiring, the loop does not divide at ff_hot, 1.8 GHz and 400 mVpp from three of the four enable phases, where the drawn core divides (`schematic-low-edge` in `signoff/pending`). A row reads "not measured" when at least one of its runs gave no figure, which would mean that the divider gave no divided output in that run. The design review (`doc/design_review.rst`) holds the loop design, the bias scaling, the regeneration, headroom, load pole, seed, late-input, band map, model, crossing and release runs.
 
-The CI run of commit bfc3045 on a clean clone, with an empty HOME, took 1790 s on eight cores: packages 20 s, tests 74 s, layout 1 s, model 0 s, `signoff/core.toml` 12 s and `signoff/orrmill.toml` 1683 s, of which the rows took 1595 s and the three planted faults 87 s. It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, within the 30 minutes that CI aims at. The rows' time is set by the band row's 48 transients at four enable phases, the mismatch samples and the model bench, whose transistor search takes 140 to 168 s a corner in three or four rounds of two runs.
+The CI run of commit bfc3045 on a clean clone, with an empty HOME, took 1790 s on eight cores: packages 20 s, tests 74 s, layout 1 s, model 0 s, `signoff/core.toml` 12 s and `signoff/orrmill.toml` 1683 s, of which the rows took 1595 s and the three planted faults 87 s. It ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the whole circuit, within the 30 minutes that CI aims at. The CI run of commit abf24df, which changed documents and device comments only, ended the same way in 2237 s, of which 2118 s for `signoff/orrmill.toml`, over that aim and well within the 120 minutes. The rows' time is set by the band row's 48 transients at four enable phases, the mismatch samples and the model bench, whose transistor search takes 140 to 168 s a corner in three or four rounds of two runs.
 
 ## Getting started
 
