@@ -76,10 +76,11 @@ cosim-sweep: packages layout
 		status=$$?; cat build/$@.md; exit $$status
 
 # first output cycle after the mute release at eight release times over one output period
-# (833 ps), at the two slow corners, outside CI
+# (833 ps), at the two slow corners, outside CI; a run without a figure fails the target
 RELEASES := 50.000n,50.104n,50.208n,50.313n,50.417n,50.521n,50.625n,50.729n
 
 mute-sweep: packages layout
 	signoff sim signoff/orrmill.toml mute --corner ss_cold,ss_hot --at release=$(RELEASES) \
 		-j 8 --out build/$@ > build/$@.log 2>&1; test $$? -le 1
 	grep "^mute " build/$@.log
+	! grep "^mute " build/$@.log | grep -v "first_cycle_ratio="
