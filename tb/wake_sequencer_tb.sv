@@ -256,6 +256,16 @@ module wake_sequencer_tb;
             expect_ready(1'b1);
         end
 
+        // enable held for 5 us after ready, far past the 5-bit count's range
+        for (int value = 0; value < 16; value += 5) begin
+            count = value;
+            scenario = $sformatf("count %0d, enable held 5 us after ready", value);
+            wake(0.12, 30.0, value + 8);
+            expect_ready(1'b1);
+            #5000;
+            expect_ready(1'b1);
+        end
+
         // slow supply ramp: bias_ok stays low for microseconds
         count = 0;
         scenario = "bias_ok low for 5 us";
