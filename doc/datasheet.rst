@@ -70,7 +70,7 @@ The corners of every run are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (
 Operation
 ---------
 
-EN high starts the bias. When its references have settled the bias raises BIAS_OK, precharges the coupling nodes for about 3 ns and fires a short differential kick into the loop, which then divides as long as the input drives it. The sequencer synchronises EN and BIAS_OK to CLK, releases MUTE two reference cycles plus COUNT after it sees both, and raises READY one cycle later. Inside the macro the mute retimer holds the output muted until the next edge where OUTP goes high, so the output starts with a whole cycle; MUTE rising mutes at once. From READY on every output cycle is divided and within 1 dB of the settled swing. EN low mutes the output and clears READY at once, and powers the macro down.
+EN high starts the bias. When its references have settled the bias raises BIAS_OK, precharges the coupling nodes for about 3 ns and fires a short differential kick into the loop, which then divides as long as the input drives it. The sequencer synchronises EN and BIAS_OK to CLK, releases MUTE two reference cycles plus COUNT after it sees both, and raises READY one cycle later; both hold for as long as EN and BIAS_OK stay high. Inside the macro the mute retimer holds the output muted until the next edge where OUTP goes high, so the output starts with a whole cycle; MUTE rising mutes at once. From READY on every output cycle is divided and within 1 dB of the settled swing. EN low mutes the output and clears READY at once, and powers the macro down.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,7 @@ Output swing against input amplitude at 2.4 GHz (``swing`` bench) and VDDA curre
 
 .. image:: supply_current.png
 
-Layout of the divider core, drawn by ``layout/divider_core.tcl`` (74.4 by 79.65 um), with the switching quad in common centroid. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a 60 by 60 um block (70 cells).
+Layout of the divider core, drawn by ``layout/divider_core.tcl`` (74.4 by 79.65 um), with the switching quad in common centroid. The sequencer is placed and routed by the stock OpenROAD flow on sky130hd in a 60 by 60 um block (68 cells besides taps and fill).
 
 .. image:: divider_core_layout.png
 

@@ -46,7 +46,7 @@ Faults
      - serious
      - The sequencer's shortest wait was one reference period, and READY ignored the bias.
      - READY after the synchroniser, two cycles and COUNT, and only with BIAS_OK.
-     - ``sequencer`` bench (``sequencer_bench``, ``sequencer_reset``): the RTL against a reference model over ten EN-to-CLK phases, every COUNT, BIAS_OK early, late, at the clock edge and never, EN dropped in a count, BIAS_OK lost after READY and held low for 5 us, with READY at least 50 ns after EN; no failure in 28,165 checks, and no unknown output after EN first falls. The planted fault ``sequencer_early_ready`` (READY with the release) fails it.
+     - ``sequencer`` bench (``sequencer_bench``, ``sequencer_reset``): the RTL against a reference model over ten EN-to-CLK phases, every COUNT, BIAS_OK early, late, at the clock edge and never, EN dropped in a count, BIAS_OK lost after READY and held low for 5 us, EN held high for 5 us after READY, with READY at least 50 ns after EN; no failure in 29,043 checks, and no unknown output after EN first falls. The planted fault ``sequencer_early_ready`` (READY with the release) fails it.
    * - DR-7
      - serious
      - The full run overran CI's time on 2 cores.
@@ -77,6 +77,11 @@ Faults
      - MUTE released on a reference edge can leave a runt first pulse.
      - Retimed release or a note in the datasheet.
      - The release is retimed inside the macro (``cells/mute_retimer.sp``): a comparator on the output buffer's gain-stage gates clocks a flip-flop, behind a first latch on the falling edge, that releases the buffer's mute on the edge where OUTP goes high. ``mute`` bench, release 50 ns after EN, divider core extracted from its layout, commit 8fc17d7: the first output cycle is 1.9996 (tt), 1.9985 (ss_cold), 2.0035 (ss_hot) and 1.9998 (ff_hot) against 1.98 to 2.02 (``mute_first_cycle``); before the retimer it was 2.0482 at ss_hot (CI run of commit b6c296a). ``make mute-sweep``, eight release times over one output period, same commit: 1.9984 to 1.9985 at ss_cold and 2.0035 at ss_hot. One of the sixteen runs (ss_hot, release 50.521 ns) stopped at its last time point with ngspice's "timestep too small" and gave no figure, as the same run did at commit 2b0ce91, where the deck run 0.1 ns longer read 2.0033. ``make cosim-sweep``, co-simulated wake at ss_cold over eight CLK delays, same commit: the first cycle after the release is 1.9984 to 1.9985 (2.0259 at one delay in eight before the retimer) and after READY 2.0000 to 2.0001. At 2.6 GHz and 150 mVpp the first cycle after the release is 2.0014 at ss_cold and 2.0246 at ss_hot, 1.1 dB low (``doc/failures.rst``, first cycle after the release at the band top); the datasheet gives it. The retimer costs 0.39 mW at tt (``function`` bench, 16.57 mW against 16.18 mW in the CI run of commit b6c296a), 0.21 mA, under the 0.3 mA allowed for it, and 0.8 uA of the power-down current at ff_hot (1.17 uA against 0.36 uA).
+   * - DR-13
+     - serious
+     - The sequencer's five-bit count wrapped 32 reference edges after EN and BIAS_OK, muting the output and dropping READY while EN stayed high.
+     - Count held at 31 (``doc/failures.rst``).
+     - ``sequencer`` bench, EN held 5 us after READY; planted fault ``sequencer_count_wrap``.
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.

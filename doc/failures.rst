@@ -302,3 +302,12 @@ Two things met there. The fit had DIV's impedance as one pole. At ss_cold the im
 The transistor edge itself was found in a hole. At ss_cold and 3.11 GHz the kick drives DIV to full swing, the swing falls back to 0.18 V by 40 ns, and the loop then grows again from that small signal and divides from about 52 ns, after the judged cycles have begun; 3.19, 3.27 and 3.30 GHz divide within the record and 3.32 GHz does not. The search began at the model's 3.49 GHz, stepped down, and bracketed the hole, not the edge.
 
 Fix: the loop model, the Verilog-A model and the fit carry the lag stage's input RC as a load on DIV (``lag_load``, R_L over the RC's resistance, fitted at 0.67 to 0.80 at the four corners). In the CI run of commit b6c296a the model's edge lies within 0.4 % (ss_cold) to 5.7 % (ff_hot) of the transistors'. The search, which starts from the model's edge, now starts above the hole. The hole itself stays: a circuit whose judged window follows its start by a fixed time can show one where the loop regrows slowly.
+
+Output muted again 32 reference cycles after the wake
+-----------------------------------------------------
+
+With EN held high, the sequencer raised MUTE and dropped READY on the 32nd reference edge after it had seen EN and BIAS_OK, and held them so until EN fell: in Icarus, COUNT 0, READY rose 92 ns after BIAS_OK and fell 750 ns later, and on transistors the mute retimer passed MUTE's rise at once, so the output stopped within about 1.6 ns. Every chirp longer than about 0.8 us lost its divided output and READY for the rest of the chirp.
+
+Cause: ``next_elapsed`` was ``elapsed + 1`` in five bits. ``elapsed`` stopped at 31, but ``next_elapsed`` then wrapped to 0, and MUTE and READY are decoded from ``next_elapsed``. The self-checking bench ran each scenario for at most COUNT plus 8 reference cycles after EN, and the co-simulated wake judged about 20 output cycles after READY, so no run reached the 32nd edge.
+
+Fix: ``next_elapsed`` stops at 31, so ``elapsed`` and the decode stay there while EN is high. The sequencer bench holds EN for 5 us after READY at COUNT 0, 5, 10 and 15 and checks MUTE and READY at every edge: 734 failures before the fix, none after (29,043 checks). The bench's bridge case in the pytest suite holds EN for 47 reference cycles. The planted fault ``sequencer_count_wrap`` lets the count wrap again in a copy, and the bench fails on it.

@@ -14,7 +14,8 @@ module wake_sequencer (
     logic [4:0] next_elapsed;
 
     assign seen = enable_sync[1] & bias_sync[1];
-    assign next_elapsed = elapsed + 5'd1;
+    // stops at 31, past the largest count, so that MUTE and READY hold while EN stays high
+    assign next_elapsed = elapsed == 5'd31 ? elapsed : elapsed + 5'd1;
 
     // EN low clears every flop at once, and its rising edge leaves through the synchroniser
     always_ff @(posedge CLK or negedge EN) begin
@@ -33,8 +34,7 @@ module wake_sequencer (
                 MUTE <= 1'b1;
                 READY <= 1'b0;
             end else begin
-                if (elapsed != 5'd31)
-                    elapsed <= next_elapsed;
+                elapsed <= next_elapsed;
                 MUTE <= next_elapsed < {1'b0, COUNT} + 5'd1;
                 READY <= next_elapsed >= {1'b0, COUNT} + 5'd2;
             end

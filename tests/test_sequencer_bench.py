@@ -31,11 +31,12 @@ def test_an_unreadable_last_line_fails(output):
         run.last_figure("failures", output)
 
 
-def test_planted_fault_fails_the_bench(tmp_path):
+@pytest.mark.parametrize("fault", ["sequencer_early_ready", "sequencer_count_wrap"])
+def test_planted_fault_fails_the_bench(tmp_path, fault):
     tree = tmp_path / "tree"
     for folder in ("rtl", "tb"):
         shutil.copytree(ROOT / folder, tree / folder)
-    patch = (ROOT / "tests" / "faults" / "sequencer_early_ready.patch").read_text()
+    patch = (ROOT / "tests" / "faults" / f"{fault}.patch").read_text()
     subprocess.run(["patch", "-s", "-p1"], input=patch, text=True, cwd=tree, check=True)
     result = subprocess.run(
         [sys.executable, str(tree / "tb" / "run.py")], capture_output=True, text=True,

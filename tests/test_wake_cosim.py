@@ -295,6 +295,10 @@ def test_sequencer_through_the_bridges(ngspice, tmp_path):
     assert falling_through(time, mute, 0.9, enable_on, "mute") - edges[2] == pytest.approx(0, abs=0.2e-9)
     assert rising_through(time, ready, 0.9, enable_on, "ready") - edges[3] == pytest.approx(0, abs=0.2e-9)
 
+    # held while EN stays high
+    held = (time > edges[3] + 1e-9) & (time < enable_off)
+    assert np.all(mute[held] < 0.1) and np.all(ready[held] > 1.7)
+
     # EN low clears at once, ahead of the next reference edge
     assert rising_through(time, mute, 0.9, enable_off, "mute") - enable_off < 0.3e-9
     assert falling_through(time, ready, 0.9, enable_off, "ready") - enable_off < 0.3e-9

@@ -107,7 +107,7 @@ The project is signed off by the `signoff` command, a tool that the project need
 | READY | output | the output is divided and settled |
 | MUTE, BIAS_OK | internal | from the sequencer to the analog top, and back |
 
-The wake sequencer (`rtl/wake_sequencer.sv`) synchronises EN and BIAS_OK by two flops each. READY rises two reference cycles plus COUNT after both are seen, MUTE falls one cycle before it, and EN low mutes and clears READY at once. Inside the macro the mute retimer passes MUTE's fall to the output buffer at the next edge where OUTP goes high, and its rise at once. With BIAS_OK already high, READY comes at least 50 ns after EN at any phase of EN.
+The wake sequencer (`rtl/wake_sequencer.sv`) synchronises EN and BIAS_OK by two flops each. READY rises two reference cycles plus COUNT after both are seen, MUTE falls one cycle before it, both hold for as long as EN and BIAS_OK stay high, and EN low mutes and clears READY at once. Inside the macro the mute retimer passes MUTE's fall to the output buffer at the next edge where OUTP goes high, and its rise at once. With BIAS_OK already high, READY comes at least 50 ns after EN at any phase of EN.
 
 ## Layout of the repository
 
