@@ -6,10 +6,10 @@ xrbn INN VICM VSSA sky130_fd_pr__res_high_po w=0.69 l=10  $ matches xrbp
 
 * differential termination
 * a held input decays through the 1 pF source coupling, and the buffer's dc gain carries that
-* decay to the rf port, where an imbalance lets the loop run free; 1 kohm a side to a shared
-* mid net holds the differential decay near 1 ns and draws no common-mode current from vicm
-xterminationp INP INMID VSSA sky130_fd_pr__res_high_po w=1.41 l=3.2  $ 1 kohm
-xterminationn INN INMID VSSA sky130_fd_pr__res_high_po w=1.41 l=3.2  $ matches xterminationp
+* decay to the rf port, where an imbalance lets the loop run free; each resistor to a shared
+* mid net shortens the differential decay and draws no common-mode current from vicm
+xterminationp INP INMID VSSA sky130_fd_pr__res_high_po w=0.69 l=5.3  $ 3 kohm, decay near 2 ns, 0.1 dB of input
+xterminationn INN INMID VSSA sky130_fd_pr__res_high_po w=0.69 l=5.3  $ matches xterminationp
 
 * first stage
 xfirstloadp VDDA FIRSTN VSSA sky130_fd_pr__res_high_po w=2.85 l=6  $ 830 ohm, most of the small-signal gain
