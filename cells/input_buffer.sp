@@ -8,7 +8,7 @@ xrbn INN VICM VSSA sky130_fd_pr__res_high_po w=0.69 l=10  $ matches xrbp
 * a held input decays through the 1 pF source coupling, and the buffer's dc gain carries that
 * decay to the rf port, where an imbalance lets the loop run free; each resistor to a shared
 * mid net shortens the differential decay and draws no common-mode current from vicm
-xterminationp INP INMID VSSA sky130_fd_pr__res_high_po w=0.69 l=5.3  $ 3 kohm, decay near 2 ns, 0.1 dB of input
+xterminationp INP INMID VSSA sky130_fd_pr__res_high_po w=0.69 l=5.3  $ 3 kohm, decay near 3 ns, 0.1 dB of input
 xterminationn INN INMID VSSA sky130_fd_pr__res_high_po w=0.69 l=5.3  $ matches xterminationp
 
 * first stage

@@ -3,7 +3,7 @@ Orrmill divide-by-two prescaler
 
 Orrmill is a regenerative (Miller) divide-by-two prescaler for the 2.4 GHz synthesizer of a short-range radar chip, a hard macro in SKY130 at 1.8 V. A Gilbert-cell mixer multiplies the buffered input by its own output, which returns to the mixer's LO port through a lag stage, source followers and MIM coupling capacitors. The output drives the clock pins of sky130_fd_sc_hd flip-flops through a CML buffer with a mute input, whose release is retimed to the output inside the macro. The macro is switched off between chirps, and a wake sequencer on the chip's 40 MHz reference holds the output muted after enable and raises READY once it is divided and settled.
 
-At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp. The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot. These edges come from the band map (``make band`` at commit 28c20f7, divide bench, divider core extracted from its layout, edges to 0.05 GHz at enable phase 0, with an eight-phase sweep at each edge). The loop has not changed since; the mute retimer, added later, loads the output buffer's gain-stage gates. With it (commit 8fc17d7) the four edges that set these figures were run again from all eight enable phases at the innermost divided point and the first point outside: 8, 6, 8 and 8 of 8 phases divide at 1.60 GHz (ss_cold, 150 mVpp), 1.50 GHz (ff_hot, 400 mVpp), 2.65 GHz (ss_hot, 150 mVpp) and 2.95 GHz (ss_hot, 400 mVpp), against 8, 5, 8 and 8 in the band map, and 2, 4, 0 and 0 of 8 at the points outside, against 1, 3, 0 and 0.
+At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp. The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot. These edges come from the band map (``make band`` at commit 28c20f7, divide bench, divider core extracted from its layout, edges to 0.05 GHz at enable phase 0, with an eight-phase sweep at each edge). The loop has not changed since; the mute retimer, added later, loads the output buffer's gain-stage gates. With it (commit 8fc17d7) the four edges that set these figures were run again from all eight enable phases at the innermost divided point and the first point outside: 8, 6, 8 and 8 of 8 phases divide at 1.60 GHz (ss_cold, 150 mVpp), 1.50 GHz (ff_hot, 400 mVpp), 2.65 GHz (ss_hot, 150 mVpp) and 2.95 GHz (ss_hot, 400 mVpp), against 8, 5, 8 and 8 in the band map, and 2, 4, 0 and 0 of 8 at the points outside, against 1, 3, 0 and 0. With the input buffer's differential termination (commit 2f675f4) the same runs give 8, 7, 8 and 8 of 8 at the four edges and 2, 3, 0 and 0 of 8 outside. At 2.65 GHz, ss_hot and 150 mVpp the loop grows more slowly there, to 30 to 195 mV of output by 60 ns against 58 to 408 mV at phases 0, 3 and 4 before it.
 
 .. image:: band_map.png
 
@@ -24,7 +24,7 @@ Pins
      - digital supply of the sequencer, 1.62 to 1.98 V
    * - INP, INN
      - input
-     - differential input, biased inside through 5 kOhm from VICM, driven through external coupling capacitors
+     - differential input, biased inside through 5 kOhm from VICM, 6 kOhm across the pins, driven through external coupling capacitors
    * - OUTP, OUTN
      - output
      - divided CML output, static with OUTP high while muted, both high in power-down

@@ -82,6 +82,11 @@ Faults
      - The sequencer's five-bit count wrapped 32 reference edges after EN and BIAS_OK, muting the output and dropping READY while EN stayed high.
      - Count held at 31 (``doc/failures.rst``).
      - ``sequencer`` bench, EN held 5 us after READY; planted fault ``sequencer_count_wrap``.
+   * - DR-14
+     - serious
+     - A held input decayed slowly through the gate bias and the DC-coupled buffer imbalanced the RF port, so the loop ran free past 50 ns.
+     - 3 kOhm a side across the pins.
+     - ``idle_slow_high_supply`` row, idle crossings below.
    * - R2-1
      - serious
      - A loop of multiplier, one pole and tanh cannot leave y = 0 and has no upper lock edge, so the model cannot be compared with the transistors.
@@ -340,7 +345,7 @@ Band map
      - 1.50 GHz (2 of 8; 2 of 8 at 1.45)
      - 3.80 GHz (8 of 8; 0 of 8 at 3.85)
 
-With the mute retimer (commit 8fc17d7), which loads the output buffer's gain-stage gates, the four edges below were run again from all eight phases at the innermost divided point and the first point outside (divide bench): 8, 6, 8 and 8 of 8 phases divide at 1.60 GHz (ss_cold, 150 mVpp), 1.50 GHz (ff_hot, 400 mVpp), 2.65 GHz (ss_hot, 150 mVpp) and 2.95 GHz (ss_hot, 400 mVpp), and 2, 4, 0 and 0 of 8 at 1.55, 1.45, 2.70 and 3.00 GHz. The rest of the map was not run again.
+With the mute retimer (commit 8fc17d7), which loads the output buffer's gain-stage gates, the four edges below were run again from all eight phases at the innermost divided point and the first point outside (divide bench): 8, 6, 8 and 8 of 8 phases divide at 1.60 GHz (ss_cold, 150 mVpp), 1.50 GHz (ff_hot, 400 mVpp), 2.65 GHz (ss_hot, 150 mVpp) and 2.95 GHz (ss_hot, 400 mVpp), and 2, 4, 0 and 0 of 8 at 1.55, 1.45, 2.70 and 3.00 GHz. With the input buffer's differential termination (commit 2f675f4) the same points give 8, 7, 8 and 8 of 8, and 2, 3, 0 and 0 of 8. The rest of the map was not run again.
 
 At the worst corners the band runs from 1.60 GHz (ss_cold) to 2.65 GHz (ss_hot) at 150 mVpp and from 1.50 GHz (ff_hot) to 2.95 GHz (ss_hot) at 400 mVpp, so 1.8 to 2.6 GHz is covered at every amplitude, with 2 % to spare at ss_hot and 150 mVpp. The upper edges hold from nearly every phase and no phase divides beyond them, except at ss_cold and 150 mVpp, where 7 of 8 phases still divide at 2.95 GHz, 0.05 GHz above the edge found at phase 0, so that edge is set by the phase it was searched at. The lower edges are ragged. Below the window in which a small seed grows, the divided state still exists, and the kick reaches it from some enable phases and not others, so 1 to 8 phases divide at the lower edge and up to 3 below it. The band points themselves start from a small seed and from every phase (band row, seed and late-input runs above), so the kick sets the time there and not whether the loop divides.
 
@@ -802,6 +807,34 @@ Each block's shortest bench once at the crossings of the specification's ranges,
      - 4.000
 
 Every function and flip-flop run is within its limits, the function ratio within 0.00003 of 2 and the flip-flop ratio within 0.00004 of 4. At ff with the passives high the function bench read 2.0014 with the bias of commit cafdfd1 and 1.9993 at commit f430836, before the coupling corner was raised; it reads 2.0000 now. The start-up misses 20 ns at every crossing, as at the locked corners (``bias_startup``); its times are those of commit f430836, since the bias has not changed.
+
+The idle row at the crossings of 1.62 and 1.98 V with -40 and 105 C, at typical, slow and fast transistors with their corners' passives (typical, high and low), on the drawn core: ``static`` bench with ``--corner tt,ss_cold,ff_hot``, ``--at temp=-40,105``, VDDA and VCCD set together, both polarities, commit 2f675f4. Worst residual of the two polarities, in mV, against 20 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - tt
+     - ss, passives high
+     - ff, passives low
+   * - 1.62 V, -40 C
+     - 0.00007
+     - 0.0036
+     - 0.00002
+   * - 1.62 V, 105 C
+     - 0.00003
+     - 0.0008
+     - 0.000009
+   * - 1.98 V, -40 C
+     - 0.0001
+     - 0.0023
+     - 0.00006
+   * - 1.98 V, 105 C
+     - 0.00006
+     - 0.0074
+     - 0.000006
+
+Every crossing is quiet. Before the termination the slow transistors at 1.98 V read 55.9 mV (-40 C) and 61.5 mV (105 C) at the positive peak (``doc/failures.rst``, loop running free after a held input). The ``idle_mismatch`` samples, run at the other sign-off corners with ``--samples 10`` on the same commit, read at most 0.056 mV (ss_cold), 0.090 mV (ss_hot) and 0.0002 mV (ff_hot). The passives were not crossed against the transistors for this row.
 
 Wake stages
 -----------

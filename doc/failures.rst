@@ -311,3 +311,49 @@ With EN held high, the sequencer raised MUTE and dropped READY on the 32nd refer
 Cause: ``next_elapsed`` was ``elapsed + 1`` in five bits. ``elapsed`` stopped at 31, but ``next_elapsed`` then wrapped to 0, and MUTE and READY are decoded from ``next_elapsed``. The self-checking bench ran each scenario for at most COUNT plus 8 reference cycles after EN, and the co-simulated wake judged about 20 output cycles after READY, so no run reached the 32nd edge.
 
 Fix: ``next_elapsed`` stops at 31, so ``elapsed`` and the decode stay there while EN is high. The sequencer bench holds EN for 5 us after READY at COUNT 0, 5, 10 and 15 and checks MUTE and READY at every edge: 734 failures before the fix, none after (29,043 checks). The bench's bridge case in the pytest suite holds EN for 47 reference cycles. The planted fault ``sequencer_count_wrap`` lets the count wrap again in a copy, and the bench fails on it.
+
+Loop running free after a held input at slow transistors and 1.98 V
+--------------------------------------------------------------------
+
+With the input held at its positive peak, the ``static`` bench read 61.5 mV at ss, 1.98 V, 105 C and 55.9 mV at ss, 1.98 V, -40 C (passives high, drawn core, 1200 mVpp) against the 20 mV of the idle row. The output ran at full swing until about 52 ns after the hold. At the sign-off corners, whose slow corners are at 1.62 V, ss_hot stopped about 48 ns after the hold.
+
+Cause, from a probe of the ``static`` deck with the pins, the buffer's output and the RF port saved (ss, 1.98 V, 105 C, not kept in the repository), 5 ns averages from the hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - From the hold
+     - INP - INN
+     - BUFP - BUFN
+     - RFP - RFN
+     - Output
+   * - 0 ns
+     - 411 mV
+     - 1004 mV
+     - 428 mV
+     - 3.58 Vpp
+   * - 20 ns
+     - 28 mV
+     - 438 mV
+     - -149 mV
+     - 3.71 Vpp
+   * - 40 ns
+     - 2.0 mV
+     - 33 mV
+     - -22 mV
+     - 3.68 Vpp
+   * - 50 ns
+     - 0.53 mV
+     - 8.8 mV
+     - -6.1 mV
+     - 62 mVpp
+
+The step held on the 1 pF source capacitors decays through the 5 kOhm gate-bias resistors with a time constant of about 7 ns. The input buffer is DC coupled from its pins to BUFP and BUFN, with a gain of about 16 once it leaves limiting, and the 0.4 pF, 5 kOhm coupling to the RF port passes the slow decay as an imbalance of about 0.7 times the buffer's output. While the RF pair is imbalanced by more than about 10 mV the mixer converts from LO to DIV, and the loop runs free at full swing. A behavioural estimate of that chain (an exponential decay, a gain of 16.5 limited at 1 V, a 3 ns high-pass) puts the last 10 mV of imbalance at 47 ns. Slow transistors at 1.98 V give the loop the most gain, so the free run outlasts 50 ns there. The quiet time is set by the input's decay times the buffer's gain, not by the loop's own damping.
+
+Fix: 3 kOhm from each pin to a shared mid net (``xterminationp``, ``xterminationn``), in parallel with the gate-bias resistors for the differential signal only. The differential decay is then about 2.8 ns, and the same probe reads 1.2 mV at the pins, 24 mV at the buffer's output and -82 mV at the RF port 15 to 20 ns after the hold, -8.4 mV at the RF port 25 to 30 ns after it, and 32 mVpp at the output 30 to 35 ns after it, against 62 mVpp 50 to 55 ns after the hold before. The RF coupling's own high-pass now sets the tail. The termination loads each pin with 1.9 kOhm for the signal, 0.11 dB of input at 2.65 GHz (137.7 against 139.5 mVpp at the pins, ss_hot, 150 mVpp), and draws no common-mode current, so the VICM buffer's load and margin are unchanged. The idle row then holds at every crossing of 1.62 and 1.98 V with -40 and 105 C at typical, slow and fast transistors, and with mismatch at every sign-off corner (design review, crossing runs).
+
+Three other cuts were tried and not kept:
+
+- The gate-bias resistors themselves at 1 kOhm. The idle runs met their limit, but the VICM buffer then drove both source capacitors through 1 kOhm, and its phase margin fell from 82.0 to 45.7 degrees at ss_cold (``buffer_stability``), on the 45 degrees of ``buffer_margin``.
+- The termination at 1 kOhm a side. The output was quiet from about 25 ns after the hold, but the pins lost 0.34 dB, and at 2.65 GHz, 150 mVpp and ss_hot, just above the band, the loop no longer grew after the kick (two of three enable phases without a divided output).
+- The termination at 3 kOhm a side with 2.5 kOhm a side across the RF port as well, which would have cut the RF coupling's tail. That resistor loads the limiter's 460 ohm through the 0.4 pF coupling, and at 2.65 GHz, 150 mVpp and ss_hot the loop again did not grow.

@@ -17,7 +17,7 @@ The divider core is drawn in Magic by `layout/divider_core.tcl` from the PDK's d
 
 ![divider core layout](doc/divider_core_layout.png)
 
-At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp (`make band` on the drawn core at commit 28c20f7, enable phase 0, edges to 0.05 GHz; table and phase sweeps in `doc/design_review.rst`; the four edges run again from eight enable phases with the mute retimer at commit 8fc17d7, in the datasheet). The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot.
+At the worst corner after extraction the macro divides from 1.60 to 2.65 GHz at 150 mVpp and from 1.50 to 2.95 GHz at 400 mVpp (`make band` on the drawn core at commit 28c20f7, enable phase 0, edges to 0.05 GHz; table and phase sweeps in `doc/design_review.rst`; the four edges run again from eight enable phases with the mute retimer at commit 8fc17d7 and with the input termination at commit 2f675f4, in the datasheet). The lower edge is set by ss_cold at 150 mVpp and by ff_hot at 400 mVpp, the upper one by ss_hot.
 
 ![band map](doc/band_map.png)
 
@@ -99,7 +99,7 @@ The project is signed off by the `signoff` command, a tool that the project need
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
 | VCCD, VSSD | supply | digital supply of the wake sequencer |
-| INP, INN | input | differential input, biased inside through 5 kOhm from VICM, driven through external coupling capacitors |
+| INP, INN | input | differential input, biased inside through 5 kOhm from VICM, 6 kOhm across the pins, driven through external coupling capacitors |
 | OUTP, OUTN | output | divided CML output, OUTP high while muted, both high in power-down |
 | EN | input | 1 runs the macro, 0 powers it down and clears the sequencer |
 | CLK | input | 40 MHz reference |
