@@ -306,7 +306,7 @@ Fix: the loop model, the Verilog-A model and the fit carry the lag stage's input
 Output muted again 32 reference cycles after the wake
 -----------------------------------------------------
 
-With EN held high, the sequencer raised MUTE and dropped READY on the 32nd reference edge after it had seen EN and BIAS_OK, and held them so until EN fell: in Icarus, COUNT 0, READY rose 92 ns after BIAS_OK and fell 750 ns later, and on transistors the mute retimer passed MUTE's rise at once, so the output stopped within about 1.6 ns. Every chirp longer than about 0.8 us lost its divided output and READY for the rest of the chirp.
+With EN held high, the sequencer raised MUTE and dropped READY on the 32nd reference edge after it had seen EN and BIAS_OK, and held them so until EN fell. The mute retimer passes MUTE's rise to the output buffer at once, so every enable longer than about 0.8 us lost its divided output and READY for the rest of the enable. The sequencer bench with EN held 5 us after READY failed 734 checks, first at COUNT 0, and the bridge case of the pytest suite, with EN held for 47 reference cycles, saw MUTE rise again while EN was high.
 
 Cause: ``next_elapsed`` was ``elapsed + 1`` in five bits. ``elapsed`` stopped at 31, but ``next_elapsed`` then wrapped to 0, and MUTE and READY are decoded from ``next_elapsed``. The self-checking bench ran each scenario for at most COUNT plus 8 reference cycles after EN, and the co-simulated wake judged about 20 output cycles after READY, so no run reached the 32nd edge.
 
@@ -315,7 +315,7 @@ Fix: ``next_elapsed`` stops at 31, so ``elapsed`` and the decode stay there whil
 Loop running free after a held input at slow transistors and 1.98 V
 --------------------------------------------------------------------
 
-With the input held at its positive peak, the ``static`` bench read 61.5 mV at ss, 1.98 V, 105 C and 55.9 mV at ss, 1.98 V, -40 C (passives high, drawn core, 1200 mVpp) against the 20 mV of the idle row. The output ran at full swing until about 52 ns after the hold. At the sign-off corners, whose slow corners are at 1.62 V, ss_hot stopped about 48 ns after the hold.
+With the input held at its positive peak, the ``static`` bench read 61.5 mV at ss, 1.98 V, 105 C and 55.9 mV at ss, 1.98 V, -40 C (passives high, drawn core, 1200 mVpp) against the 20 mV of the idle row. In the probe below the output was still at full swing 45 to 50 ns after the hold and fell below 20 mVpp only 50 to 55 ns after it. The sign-off corners have their slow transistors at 1.62 V only, so the idle row had not met this case.
 
 Cause, from a probe of the ``static`` deck with the pins, the buffer's output and the RF port saved (ss, 1.98 V, 105 C, not kept in the repository), 5 ns averages from the hold:
 
@@ -348,7 +348,7 @@ Cause, from a probe of the ``static`` deck with the pins, the buffer's output an
      - -6.1 mV
      - 62 mVpp
 
-The step held on the 1 pF source capacitors decays through the 5 kOhm gate-bias resistors with a time constant of about 7 ns. The input buffer is DC coupled from its pins to BUFP and BUFN, with a gain of about 16 once it leaves limiting, and the 0.4 pF, 5 kOhm coupling to the RF port passes the slow decay as an imbalance of about 0.7 times the buffer's output. While the RF pair is imbalanced by more than about 10 mV the mixer converts from LO to DIV, and the loop runs free at full swing. A behavioural estimate of that chain (an exponential decay, a gain of 16.5 limited at 1 V, a 3 ns high-pass) puts the last 10 mV of imbalance at 47 ns. Slow transistors at 1.98 V give the loop the most gain, so the free run outlasts 50 ns there. The quiet time is set by the input's decay times the buffer's gain, not by the loop's own damping.
+The step held on the 1 pF source capacitors decays through the 5 kOhm gate-bias resistors with a time constant of about 7 ns. The input buffer is DC coupled from its pins to BUFP and BUFN, with a gain of about 16 once it leaves limiting, and the 0.4 pF, 5 kOhm coupling to the RF port passes the slow decay as an imbalance of about 0.7 times the buffer's output. While the RF pair is imbalanced by more than about 10 mV the mixer converts from LO to DIV, and the loop runs free at full swing. A behavioural estimate of that chain (an exponential decay, a gain of 16.5 limited at 1 V, a 3 ns high-pass; a short script, not kept in the repository) puts the last 10 mV of imbalance at 47 ns. Slow transistors at 1.98 V give the loop the most gain, so the free run outlasts 50 ns there. The quiet time is set by the input's decay times the buffer's gain, not by the loop's own damping.
 
 Fix: 3 kOhm from each pin to a shared mid net (``xterminationp``, ``xterminationn``), in parallel with the gate-bias resistors for the differential signal only. The differential decay is then about 2.8 ns, and the same probe reads 1.2 mV at the pins, 24 mV at the buffer's output and -82 mV at the RF port 15 to 20 ns after the hold, -8.4 mV at the RF port 25 to 30 ns after it, and 32 mVpp at the output 30 to 35 ns after it, against 62 mVpp 50 to 55 ns after the hold before. The RF coupling's own high-pass now sets the tail. The termination loads each pin with 1.9 kOhm for the signal, 0.11 dB of input at 2.65 GHz (137.7 against 139.5 mVpp at the pins, ss_hot, 150 mVpp), and draws no common-mode current, so the VICM buffer's load and margin are unchanged. The idle row then holds at every crossing of 1.62 and 1.98 V with -40 and 105 C at typical, slow and fast transistors, and with mismatch at every sign-off corner (design review, crossing runs).
 
